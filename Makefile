@@ -1,0 +1,33 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/weyline.toml
+
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all cells netlists test clean
+
+all: cells netlists
+	signoff sim $(CONFIG) rw50 --corner tt
+
+cells: $(CELL_NETLISTS)
+
+# xschem needs its user folder, and parallel runs need the undo buffer in memory
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# the generated netlists and stimuli are committed; these rules rewrite them
+netlists:
+	tclsh netlist/weyline.tcl
+	tclsh benches/stimulus.tcl
+
+test: cells netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

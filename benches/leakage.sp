@@ -1,0 +1,131 @@
+leakage: array and bitline periphery, clock high, no access
+.include $ROOT/netlist/weyline_column.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* the array and its column periphery alone, on their own supply; the
+* wordlines and periphery controls are held as the decoder and control
+* hold them while the clock is high
+vdd vdd 0 {vdd}
+vss vss 0 0
+vload vload 0 {vdd}
+xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0
++ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl0 wbl1 wbl2
++ wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3
++ wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rbl0 rbl1 rbl2 rbl3
++ rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd vss weyline_array
+xcolumn din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 le_n
++ wd_en rd_en pc_n wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
++ wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13
++ wblb14 wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14
++ rbl15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
++ dout14 dout15 vdd vss weyline_column
+
+* every cell is first written to 1, the value whose read stack leaks
+* into its read bitline
+vwrite write_all 0 pwl(0 0 1n 0 1.2n {vdd} 6n {vdd} 6.2n 0)
+vwd_en wd_en_source 0 pwl(0 0 0.5n 0 0.7n {vdd} 7n {vdd} 7.2n 0)
+rwd_en wd_en_source wd_en 500
+rrwl0 rwl0 vss 500
+rwwl0 wwl0 write_all 500
+rrwl1 rwl1 vss 500
+rwwl1 wwl1 write_all 500
+rrwl2 rwl2 vss 500
+rwwl2 wwl2 write_all 500
+rrwl3 rwl3 vss 500
+rwwl3 wwl3 write_all 500
+rrwl4 rwl4 vss 500
+rwwl4 wwl4 write_all 500
+rrwl5 rwl5 vss 500
+rwwl5 wwl5 write_all 500
+rrwl6 rwl6 vss 500
+rwwl6 wwl6 write_all 500
+rrwl7 rwl7 vss 500
+rwwl7 wwl7 write_all 500
+rrwl8 rwl8 vss 500
+rwwl8 wwl8 write_all 500
+rrwl9 rwl9 vss 500
+rwwl9 wwl9 write_all 500
+rrwl10 rwl10 vss 500
+rwwl10 wwl10 write_all 500
+rrwl11 rwl11 vss 500
+rwwl11 wwl11 write_all 500
+rrwl12 rwl12 vss 500
+rwwl12 wwl12 write_all 500
+rrwl13 rwl13 vss 500
+rwwl13 wwl13 write_all 500
+rrwl14 rwl14 vss 500
+rwwl14 wwl14 write_all 500
+rrwl15 rwl15 vss 500
+rwwl15 wwl15 write_all 500
+rpc_n pc_n vss 500
+rrd_en rd_en vss 500
+rle_n le_n vss 500
+rdin0 din0 vdd 500
+rdin1 din1 vdd 500
+rdin2 din2 vdd 500
+rdin3 din3 vdd 500
+rdin4 din4 vdd 500
+rdin5 din5 vdd 500
+rdin6 din6 vdd 500
+rdin7 din7 vdd 500
+rdin8 din8 vdd 500
+rdin9 din9 vdd 500
+rdin10 din10 vdd 500
+rdin11 din11 vdd 500
+rdin12 din12 vdd 500
+rdin13 din13 vdd 500
+rdin14 din14 vdd 500
+rdin15 din15 vdd 500
+xload0 dout0 vss vss vload vload load0 sky130_fd_sc_hd__inv_1
+cwire0 dout0 vss 20f
+xload1 dout1 vss vss vload vload load1 sky130_fd_sc_hd__inv_1
+cwire1 dout1 vss 20f
+xload2 dout2 vss vss vload vload load2 sky130_fd_sc_hd__inv_1
+cwire2 dout2 vss 20f
+xload3 dout3 vss vss vload vload load3 sky130_fd_sc_hd__inv_1
+cwire3 dout3 vss 20f
+xload4 dout4 vss vss vload vload load4 sky130_fd_sc_hd__inv_1
+cwire4 dout4 vss 20f
+xload5 dout5 vss vss vload vload load5 sky130_fd_sc_hd__inv_1
+cwire5 dout5 vss 20f
+xload6 dout6 vss vss vload vload load6 sky130_fd_sc_hd__inv_1
+cwire6 dout6 vss 20f
+xload7 dout7 vss vss vload vload load7 sky130_fd_sc_hd__inv_1
+cwire7 dout7 vss 20f
+xload8 dout8 vss vss vload vload load8 sky130_fd_sc_hd__inv_1
+cwire8 dout8 vss 20f
+xload9 dout9 vss vss vload vload load9 sky130_fd_sc_hd__inv_1
+cwire9 dout9 vss 20f
+xload10 dout10 vss vss vload vload load10 sky130_fd_sc_hd__inv_1
+cwire10 dout10 vss 20f
+xload11 dout11 vss vss vload vload load11 sky130_fd_sc_hd__inv_1
+cwire11 dout11 vss 20f
+xload12 dout12 vss vss vload vload load12 sky130_fd_sc_hd__inv_1
+cwire12 dout12 vss 20f
+xload13 dout13 vss vss vload vload load13 sky130_fd_sc_hd__inv_1
+cwire13 dout13 vss 20f
+xload14 dout14 vss vss vload vload load14 sky130_fd_sc_hd__inv_1
+cwire14 dout14 vss 20f
+xload15 dout15 vss vss vload vload load15 sky130_fd_sc_hd__inv_1
+cwire15 dout15 vss 20f
+
+.save v(vdd) i(vdd) v(xarray.xr0c0.q) v(xarray.xr15c15.q)
+* KLU solves the macro's matrix about three times faster than the default
+.option klu
+.tran 0.1n 50n
+
+.control
+set num_threads=1
+run
+meas tran array_current avg i(vdd) from=40n to=50n > /dev/null
+let stored = -99
+meas tran stored find v(xarray.xr15c15.q) at=50n > /dev/null
+meas tran supply find v(vdd) at=1n > /dev/null
+if stored < supply / 2
+  echo "error: the cells did not take the initial write"
+  quit 1
+end
+let array_ua = -1e6 * array_current
+echo "array_ua = $&array_ua"
+.endc
+.end

@@ -1,0 +1,35 @@
+Design failures
+===============
+
+Each entry records a failure met while the macro was designed, with its
+cause and the fix that was taken.
+
+Replica detector that never released
+------------------------------------
+
+A Schmitt trigger on the replica wordline met the trip point below
+0.3 vdd in a lone test, but in the decoder and control bench at ss,
+1.2 V, 0 C its output never switched, so precharge never restarted and
+the input latches never reopened. At 1.2 V the replica's 0.36 V leaves
+the trigger's nfets below threshold, and the feedback pfet held the
+output. The detector is now a comparator of a pfet on the replica
+wordline against a half-size reference pfet, with a 1.5 to 1 nfet
+mirror, enabled from the rising clock edge until it trips. Its trip
+point lies between 0.12 and 0.25 vdd at every corner.
+
+Sense inverter pulled below ground
+----------------------------------
+
+A long nfet in the skewed sense inverter coupled the falling read
+bitline into the inverter output and dragged it about 0.15 V below
+ground. The nfet is now at minimum length, and the high trip point
+comes from a pfet five times its width.
+
+Write margin taken from the wrong starting state
+------------------------------------------------
+
+Under the sign-off tool's ngspice start-up file (HSPICE compatibility
+mode) the sampler's write sweep began with some cells in the wrong
+state, which read as a flip at the first point and so as a large
+margin. The worst 5-sigma write margin at fs, 1.2 V, 70 C came out as
+337.9 mV, against 317.8 mV with the cell started correctly.
