@@ -29,7 +29,15 @@ Write margin taken from the wrong starting state
 ------------------------------------------------
 
 Under the sign-off tool's ngspice start-up file (HSPICE compatibility
-mode) the sampler's write sweep began with some cells in the wrong
-state, which read as a flip at the first point and so as a large
-margin. The worst 5-sigma write margin at fs, 1.2 V, 70 C came out as
-337.9 mV, against 317.8 mV with the cell started correctly.
+mode) the sampler's write sweep began with some cells already flipped,
+which read as a flip at the first point and so as a margin of vdd. The
+worst 5-sigma write margin at fs, 1.2 V, 70 C came out as 337.9 mV,
+against 317.8 mV in ngspice's own mode, and each run took three times as
+long. In that mode ngspice solves every ``.dc`` point from a cold start,
+so a bistable cell lands on whichever state Newton finds first, at about
+19 iterations a point instead of 3. The hold curves are now taken from a
+slow transient ramp, and the write flip point from a copy of the cell
+whose high node is driven down while a high-gain loop sets the bitline
+that holds it there, so every point has one solution. A cell that does
+not hold its state with both bitlines at vdd is now an error. Both modes
+give the same figures within 2 uV, and a test runs both.

@@ -105,7 +105,8 @@ class Write(Mode):
         _, stop = benches.write_sweep(setup.supply)
         sweeps = spice.read_sweeps(self.path(outputs[0]), 7, len(shift_rows), stop)
         floor = -benches.WRITE_UNDERSHOOT
-        lowest, _ = benches.write_clamp(setup.supply)
+        # a bitline within a microvolt of the clamp counts as held there
+        lowest = benches.write_clamp(setup.supply)[0] + 1e-6
         values, bounds = [], []
         for index, sweep in enumerate(sweeps):
             drive = benches.write_drive(setup.supply, sweep[:, 0])

@@ -10,7 +10,7 @@ CONTINUOUS = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "
 
 @pytest.fixture
 def header(tmp_path):
-    """Typical corner at 25 C and 1.2 V, as the sign-off tool writes it."""
+    """Typical corner at 25 C and 1.2 V from the kit's model files."""
     lines = [f".param {name}={value}" for name, value in
              [("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
               ("mismatch_factor", 1)]]

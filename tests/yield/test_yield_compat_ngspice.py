@@ -6,8 +6,8 @@ import pytest
 from weyline_yield import cell, netlist, points, spice
 from weyline_yield.modes import Hold, Setup, Write
 
-# this file runs ngspice with and without the sign-off tool's HSPICE compatibility mode, about
-# two seconds a test
+# this file runs ngspice with and without the sign-off tool's HSPICE compatibility mode, under a
+# second a test
 
 CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "yield")
 NETLIST = os.path.join(CASES, "bitcell_signoff_form.spice")

@@ -93,6 +93,12 @@ def test_write_flip_needs_a_flip_and_a_falling_drive():
         curves.write_flip(drive[::-1], bitline, difference, SUPPLY)
 
 
+def test_write_flip_stops_at_the_clamp():
+    # the bitline plunges to a clamp at -0.6 V before the nodes cross at a node of 0.3 V
+    curve = write_curve(lambda drive: np.maximum(0.5 - 5 * (1.2 - drive), -0.6), lambda drive: drive - 0.3)
+    assert curves.write_flip(*curve, SUPPLY, lowest=-0.6) == -0.6
+
+
 def test_parabola_lowest_point():
     assert curves.lowest_of_parabola((1.0, 0.8, 0.5), (0.5, 0.1, 0.25)) == pytest.approx(
         min(np.polyval(np.polyfit((1.0, 0.8, 0.5), (0.5, 0.1, 0.25), 2), np.linspace(0.5, 1.0, 100001))),
