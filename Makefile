@@ -3,6 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/weyline.toml
 
+# a macro run holds about 3 GB, so at most six run at once
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
@@ -27,7 +30,7 @@ netlists:
 
 test: cells netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf build

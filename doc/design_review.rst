@@ -74,7 +74,7 @@ Serious findings
      - serious
      - Margins are taken at the 99% radius at three supplies and
        interpolated.
-     - Open while the ``vmin`` bench is not built.
+     - The ``vmin`` bench at tt, whose time CI prints.
    * - 8
      - The plan's CI budget had no margin, and none on 2 cores.
      - serious
