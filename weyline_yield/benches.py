@@ -12,12 +12,21 @@ LEAKING_CELLS = 15
 # sweeps run as transients this slow, so that every time point is a DC solution
 SECONDS_PER_VOLT = 1.0
 
+# every transient and sweep stops here, about five times the longest good run (a read at Vmin)
+POINT_LIMIT = 5000
+
 HOLD_POINTS = 401
-WRITE_STEP = 0.005
+WRITE_STEP = 0.01
+WRITE_FINE_STEP = 0.00025
+# a coarse step can jump to the flipped state up to a step before the fold, so the fine window
+# reaches well over a step below the last coarse point that held
+WRITE_ABOVE = 0.002
+WRITE_WINDOW = 0.016
+WRITE_PASSES = 6
 WRITE_UNDERSHOOT = 0.1
-WRITE_GAIN = 1e6
-WRITE_CLAMP = 0.5
-WRITE_SPILL_OHMS = 1e5
+SETTLE_STEPS = 5
+# each approach step halves the distance to the window, so no step is longer than what remains
+APPROACH_STEPS = 12
 TRIP_STEP = 0.002
 READ_START = 0.1e-9
 READ_EDGE = 0.1e-9
@@ -25,7 +34,16 @@ READ_WINDOW = 3e-9
 
 
 def control_start():
-    return [".control", "set num_threads=1", "set wr_singlescale", "set appendwrite"]
+    return [".control", "set num_threads=1", "set wr_singlescale", "set appendwrite", f"stop after {POINT_LIMIT}"]
+
+
+def point_start(index):
+    return [f"echo weyline point {index}"]
+
+
+def bounded_tran(arguments):
+    """A transient that ends the run when it reaches the point limit, instead of going on to the next point."""
+    return [f"tran {arguments}", f"if length(time) ge {POINT_LIMIT}", "quit", "end"]
 
 
 def control_end():
@@ -84,60 +102,72 @@ def hold_deck(name, header, netlist, bitcell, open_text, supply, shift_rows):
               f"xcell 0 0 bitline bitline bitline vdd 0 sweep sweep {OPEN_CELL}"]
     devices = bitcell.core()
     lines += control_start() + read_bases(["xcell"], devices)
-    for shifts in shift_rows:
-        lines += alter_lines(["xcell"], devices, shifts)
-        lines += [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-                  f"wrdata {name}.dat v(xcell.{bitcell.qb}) v(xcell.{bitcell.q})",
-                  "destroy all"]
+    for index, shifts in enumerate(shift_rows):
+        lines += point_start(index) + alter_lines(["xcell"], devices, shifts)
+        lines += bounded_tran(f"{step:.6e} {stop:.6e} 0 {step:.6e}")
+        lines += [f"wrdata {name}.dat v(xcell.{bitcell.qb}) v(xcell.{bitcell.q})", "destroy all"]
     lines += control_end()
     return "\n".join(lines) + "\n", [f"{name}.dat"]
 
 
-def write_sweep(supply):
-    """Time step and stop time of the write transient, which drives the high node from just below vdd to 0."""
-    return WRITE_STEP * SECONDS_PER_VOLT, (supply - WRITE_STEP) * SECONDS_PER_VOLT
+def write_sweep(supply, fine):
+    """Time step, start of the measured ramp and stop time of a write transient."""
+    volts = WRITE_FINE_STEP if fine else WRITE_STEP
+    step = volts * SECONDS_PER_VOLT
+    start = (SETTLE_STEPS + (APPROACH_STEPS + 1 if fine else 0)) * step
+    span = WRITE_WINDOW if fine else supply + WRITE_UNDERSHOOT
+    return step, start, start + span * SECONDS_PER_VOLT
 
 
-def write_drive(supply, time):
-    return supply - WRITE_STEP - time / SECONDS_PER_VOLT
+def write_bitline(supply, fine, top):
+    """Corners of the falling bitline, which waits at the supply while the cell settles.
+
+    A fine sweep without a top keeps the bitline at the supply.
+    """
+    step, start, stop = write_sweep(supply, fine)
+    if top is None:
+        return f"0 {supply:.9e} {stop:.9e} {supply:.9e}"
+    settle = SETTLE_STEPS * step
+    corners = [(0.0, supply), (settle, supply)]
+    if fine:
+        corners += [(settle + index * step, top + (supply - top) / 2 ** index)
+                    for index in range(1, APPROACH_STEPS + 1)]
+        corners.append((start, top))
+    corners.append((stop, top - (stop - start) / SECONDS_PER_VOLT))
+    return " ".join(f"{time:.9e} {level:.9e}" for time, level in corners)
 
 
-def write_clamp(supply):
-    """Lowest and highest bitline that the write servo can set."""
-    return -WRITE_UNDERSHOOT - WRITE_CLAMP, supply + WRITE_CLAMP
-
-
-def write_deck(name, header, netlist, bitcell, supply, shift_rows):
+def write_deck(name, header, netlist, bitcell, supply, shift_rows, tops=None):
     """Flip point as in "SRAM Cell Optimization for Low AVT Transistors", Section 3.4.
 
-    The high node of xone (q) and of its mirror xzero (qb) follows the drive voltage, held there by a
-    servo that moves the falling bitline, while WWL and the other bitline stay at vdd. Each row is
-    then the one bitline voltage at which the cell rests with its node at that level, and the
-    flip is where this curve turns back up or the nodes cross, so no row depends on the state
-    that the simulator happened to find before it.
+    With WWL and both bitlines at vdd, xone starts at 1 and xzero at 0, then xone's WBL and xzero's
+    WBLB fall slowly. Without tops, they sweep from vdd to below 0 in coarse steps. With tops, a
+    pair for each row, they come down to their top in steps that halve and then sweep a short
+    window in fine steps, or stay at vdd when their top is None.
     """
+    fine = tops is not None
     lines = deck_start("weyline write flip point", header, netlist)
-    step, stop = write_sweep(supply)
-    lowest, highest = write_clamp(supply)
+    step, _, stop = write_sweep(supply, fine)
+    first = tops[0] if fine else (supply, supply)
     lines += [cell.probe_cell(bitcell, PROBE_CELL),
               f"vsupply vdd 0 {supply}",
-              f"vdrive drive 0 pwl(0 {supply - WRITE_STEP} {stop:.6e} 0)",
+              f"vone_wbl one_wbl 0 pwl({write_bitline(supply, fine, first[0])})",
+              f"vzero_wblb zero_wblb 0 pwl({write_bitline(supply, fine, first[1])})",
               f"xone vdd 0 one_wbl vdd vdd vdd 0 one_q one_qb {PROBE_CELL}",
-              f"xzero vdd 0 vdd zero_wblb vdd vdd 0 zero_q zero_qb {PROBE_CELL}"]
-    # the bitline is clamped a little beyond the sweep, and the rest of the servo output goes into the
-    # node as a current, so the node stays on the drive and the solution unique. Rows at the clamp are
-    # no rest point of the cell.
-    for bitline, held in (("one_wbl", "one_q"), ("zero_wblb", "zero_qb")):
-        servo = f"{WRITE_GAIN:g} * (v(drive) - v({held}))"
-        lines += [f"b{bitline} {bitline} 0 v = min(max({servo}, {lowest:g}), {highest:g})",
-                  f"b{held} 0 {held} i = ({servo} - v({bitline})) / {WRITE_SPILL_OHMS:g}"]
+              f"xzero vdd 0 vdd zero_wblb vdd vdd 0 zero_q zero_qb {PROBE_CELL}",
+              # the start state is set at the operating point, because a bitline cannot write it
+              # through a badly weakened access device
+              f".ic v(one_q)={supply} v(one_qb)=0 v(zero_q)=0 v(zero_qb)={supply}"]
     devices = bitcell.core()
     instances = ["xone", "xzero"]
     lines += control_start() + read_bases(instances, devices)
-    for shifts in shift_rows:
-        lines += alter_lines(instances, devices, shifts)
-        lines += [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-                  f"wrdata {name}.dat v(one_q) v(one_qb) v(one_wbl) v(zero_qb) v(zero_q) v(zero_wblb)",
+    for index, shifts in enumerate(shift_rows):
+        lines += point_start(index) + alter_lines(instances, devices, shifts)
+        if fine:
+            for source, top in zip(("vone_wbl", "vzero_wblb"), tops[index]):
+                lines.append(f"alter @{source}[pwl] = [ {write_bitline(supply, fine, top)} ]")
+        lines += bounded_tran(f"{step:.6e} {stop:.6e} 0 {step:.6e}")
+        lines += [f"wrdata {name}.dat v(one_wbl) v(one_q) v(one_qb) v(zero_wblb) v(zero_qb) v(zero_q)",
                   "destroy all"]
     lines += control_end()
     return "\n".join(lines) + "\n", [f"{name}.dat"]
@@ -180,9 +210,8 @@ def read_deck(name, header, netlist, bitcell, supply, shift_rows, window=READ_WI
     lines += control_start() + read_bases(["xcell"], devices)
     for index, shifts in enumerate(shift_rows):
         outputs.append(f"{name}_{index}.dat")
-        lines += alter_lines(["xcell"], devices, shifts)
-        lines += [f"tran 2p {READ_START + window:.4e} 0 10p",
-                  f"wrdata {outputs[-1]} v(rwl) v(rbl)",
-                  "destroy all"]
+        lines += point_start(index) + alter_lines(["xcell"], devices, shifts)
+        lines += bounded_tran(f"2p {READ_START + window:.4e} 0 10p")
+        lines += [f"wrdata {outputs[-1]} v(rwl) v(rbl)", "destroy all"]
     lines += control_end()
     return "\n".join(lines) + "\n", outputs

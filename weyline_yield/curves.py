@@ -57,49 +57,25 @@ def first_crossing(x, y):
     return float(x0 + (x1 - x0) * y0 / (y0 - y1))
 
 
-def lowest_of_parabola(x, y):
-    """Smallest value of the parabola through three points whose middle one is the lowest."""
-    (x0, x1, x2), (y0, y1, y2) = x, y
-    if min(abs(x1 - x0), abs(x2 - x1), abs(x2 - x0)) < 1e-12:
-        return float(y1)
-    slope_left, slope_right = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1)
-    curvature = (slope_right - slope_left) / (x2 - x0)
-    if curvature <= 0:
-        return float(y1)
-    vertex = (x0 + x1) / 2 - slope_left / (2 * curvature)
-    return float(min(y1, y1 + slope_left * (vertex - x1) + curvature * (vertex - x1) * (vertex - x0)))
+def write_flip(bitline, difference):
+    """Where a cell flips as its bitline falls, or None when it never does.
 
-
-def write_flip(drive, bitline, difference, supply, lowest=-np.inf):
-    """Bitline voltage at which a cell whose high node is driven down flips as the bitline falls.
-
-    Each row is a rest point of the cell: the drive voltage that the high node is held at, in
-    falling order, the bitline voltage that holds it there, and the high node minus the low one.
-    The cell starts where the bitline first comes down to the supply and follows the rows while
-    the bitline keeps falling. It flips where the bitline turns back up (the fold of the curve,
-    refined by a parabola) or where the nodes cross, whichever comes first. A bitline at or below
-    lowest is only known to lie there, so reaching it returns lowest.
+    Each row is a rest point of the cell, with the high node minus the low one in difference.
+    Returns the bitline at which the difference first reaches zero, by linear interpolation, with
+    the bitlines of the last row before it and the first row after it.
     """
-    drive, bitline, difference = (np.asarray(a, dtype=float) for a in (drive, bitline, difference))
-    if not (drive.shape == bitline.shape == difference.shape) or drive.ndim != 1 or drive.size < 3:
-        raise CurveError("write curve needs three equal one-dimensional arrays")
-    if np.any(np.diff(drive) >= 0):
-        raise CurveError("write curve drive must fall")
-    start = np.nonzero(bitline <= supply)[0]
-    if start.size == 0 or difference[start[0]] <= 0:
+    bitline, difference = (np.asarray(a, dtype=float) for a in (bitline, difference))
+    if bitline.shape != difference.shape or bitline.ndim != 1 or bitline.size < 2:
+        raise CurveError("write curve needs two equal one-dimensional arrays")
+    if np.any(np.diff(bitline) > 0):
+        raise CurveError("write curve bitline must fall")
+    if difference[0] <= 0:
         raise CurveError("the cell does not hold its state with both bitlines at the supply")
-    for index in range(start[0], drive.size - 1):
-        if bitline[index + 1] <= lowest:
-            return float(lowest)
-        if bitline[index + 1] >= bitline[index]:
-            if index == 0:
-                return float(bitline[0])
-            rows = slice(index - 1, index + 2)
-            return lowest_of_parabola(drive[rows], bitline[rows])
-        if difference[index + 1] <= 0:
-            share = difference[index] / (difference[index] - difference[index + 1])
-            return float(bitline[index] + (bitline[index + 1] - bitline[index]) * share)
-    raise CurveError("write curve ends before the cell flips")
+    below = np.nonzero(difference <= 0)[0]
+    if below.size == 0:
+        return None
+    index = below[0]
+    return first_crossing(bitline, difference), float(bitline[index - 1]), float(bitline[index])
 
 
 def worst(values):

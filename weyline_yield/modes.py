@@ -43,23 +43,48 @@ class Mode:
     def sigmas(self):
         return np.array([device.sigma for device in self.devices])
 
-    def margins(self, shift_rows, run_name):
+    def margins(self, shift_rows, run_name, groups=None, keep=None):
+        """Margin of each row. A mode may settle for a rougher value where the row cannot be among the
+        keep lowest of its group (by default one group of all rows)."""
         raise NotImplementedError
 
     def path(self, output):
         return os.path.join(self.setup.folder, output)
 
-    def finish(self, run_name, shift_rows, values, outputs, bounds=None):
+    def describe(self, shifts):
+        sigmas = np.asarray(shifts, dtype=float) / self.sigmas
+        return " ".join(f"{device.name}{sigma:+.2f}" for device, sigma in zip(self.devices, sigmas)) + " sigma"
+
+    def simulate(self, deck, run_name, outputs, shift_rows):
+        """Run a deck, and name the shifts of the point at which it failed."""
+        try:
+            return spice.run(deck, run_name, self.setup.folder, outputs)
+        except spice.SimulationError as error:
+            if error.point is None or not 0 <= error.point < len(shift_rows):
+                raise
+            raise spice.SimulationError(f"{error} ({self.describe(shift_rows[error.point])})",
+                                        error.point) from None
+
+    def finish(self, run_name, shift_rows, values, outputs, bounds=None, coarse=None):
         """Keep each point's shifts and margin, and drop the raw sweeps, which run to tens of megabytes."""
         values = np.array(values, dtype=float)
         self.bounds = np.zeros(len(values), dtype=bool) if bounds is None else np.array(bounds, dtype=bool)
         shifts = np.asarray(shift_rows, dtype=float) / self.sigmas
-        names = ",".join(f"{device.name}_sigma" for device in self.devices)
-        np.savetxt(self.path(f"{run_name}_margins.csv"), np.column_stack([shifts, values]), delimiter=",",
-                   fmt="%.6g", header=f"{names},margin_{self.unit}", comments="")
+        names = ",".join(f"{device.name}_sigma" for device in self.devices) + f",margin_{self.unit}"
+        columns = [shifts, values]
+        if coarse is not None:
+            names += ",coarse"
+            columns.append(np.asarray(coarse, dtype=float))
+        np.savetxt(self.path(f"{run_name}_margins.csv"), np.column_stack(columns), delimiter=",",
+                   fmt="%.6g", header=names, comments="")
         for output in outputs:
             os.remove(self.path(output))
         return values
+
+
+# columns after time of the falling bitline and the high and low node of xone, then of xzero
+COLUMNS = ((1, 2, 3), (4, 5, 6))
+SIDES = ("xone", "xzero")
 
 
 class Hold(Mode):
@@ -72,12 +97,12 @@ class Hold(Mode):
     def devices(self):
         return self.setup.bitcell.core()
 
-    def margins(self, shift_rows, run_name):
+    def margins(self, shift_rows, run_name, groups=None, keep=None):
         setup = self.setup
         open_text = cell.open_loop(setup.bitcell, benches.OPEN_CELL)
         deck, outputs = benches.hold_deck(run_name, setup.header, setup.netlist, setup.bitcell, open_text,
                                           setup.supply, shift_rows)
-        spice.run(deck, run_name, setup.folder, outputs)
+        self.simulate(deck, run_name, outputs, shift_rows)
         _, stop = benches.hold_sweep(setup.supply)
         sweeps = spice.read_sweeps(self.path(outputs[0]), 3, len(shift_rows), stop)
         values = []
@@ -97,33 +122,105 @@ class Write(Mode):
     def devices(self):
         return self.setup.bitcell.core()
 
-    def margins(self, shift_rows, run_name):
+    def flip_curves(self, shift_rows, run_name, tops=None):
+        """Falling bitline and node difference of each side of each row, over the measured ramp."""
         setup = self.setup
         deck, outputs = benches.write_deck(run_name, setup.header, setup.netlist, setup.bitcell,
-                                           setup.supply, shift_rows)
-        spice.run(deck, run_name, setup.folder, outputs)
-        _, stop = benches.write_sweep(setup.supply)
+                                           setup.supply, shift_rows, tops)
+        self.simulate(deck, run_name, outputs, shift_rows)
+        _, start, stop = benches.write_sweep(setup.supply, tops is not None)
         sweeps = spice.read_sweeps(self.path(outputs[0]), 7, len(shift_rows), stop)
+        os.remove(self.path(outputs[0]))
+        rows = []
+        for sweep in sweeps:
+            ramp = sweep[sweep[:, 0] >= start * (1 - 1e-9)]
+            rows.append([(ramp[:, bitline], ramp[:, high] - ramp[:, low]) for bitline, high, low in COLUMNS])
+        return rows
+
+    def margins(self, shift_rows, run_name, groups=None, keep=None):
+        """Flip point of each row from a coarse sweep, refined in fine windows.
+
+        Only rows whose flip can be among the keep lowest of their group are refined. The others keep
+        their coarse flip, which can lie up to a coarse step off, and are marked in the margins file.
+        """
+        setup = self.setup
+        shift_rows = np.asarray(shift_rows, dtype=float)
+        count = len(shift_rows)
+        groups = np.zeros(count, dtype=int) if groups is None else np.asarray(groups)
         floor = -benches.WRITE_UNDERSHOOT
-        # a bitline within a microvolt of the clamp counts as held there
-        lowest = benches.write_clamp(setup.supply)[0] + 1e-6
-        values, bounds = [], []
-        for index, sweep in enumerate(sweeps):
-            drive = benches.write_drive(setup.supply, sweep[:, 0])
-            flips = []
-            # after time: high node, low node and bitline of xone, then of xzero
-            for side, (high, low, bitline) in (("xone", (1, 2, 3)), ("xzero", (4, 5, 6))):
-                try:
-                    flips.append(curves.write_flip(drive, sweep[:, bitline], sweep[:, high] - sweep[:, low],
-                                                   setup.supply, lowest))
-                except curves.CurveError as error:
-                    raise spice.SimulationError(f"{run_name}: point {index}, {side}: {error}") from None
-            values.append(max(min(flips), floor))
-            bounds.append(min(flips) < floor)
-        if any(bounds):
-            setup.notes.append(f"{run_name}: {sum(bounds)} points never flipped, so their margin is only "
+
+        def failure(index, side, message):
+            return spice.SimulationError(f"{run_name}: point {index}, {SIDES[side]}: {message} "
+                                         f"({self.describe(shift_rows[index])})", index)
+
+        def flip(index, side, bitline, difference):
+            try:
+                return curves.write_flip(bitline, difference)
+            except curves.CurveError as error:
+                raise failure(index, side, error) from None
+
+        # coarse sweep down to the floor
+        flips = np.full((count, len(SIDES)), -np.inf)
+        held = np.full((count, len(SIDES)), -np.inf)
+        for index, row in enumerate(self.flip_curves(shift_rows, run_name)):
+            for side, (bitline, difference) in enumerate(row):
+                found = flip(index, side, bitline, difference)
+                if found is not None:
+                    flips[index, side], held[index, side], _ = found
+
+        # rows and sides that can hold one of the lowest flips, judged from the last coarse point that held
+        reach = benches.WRITE_STEP + benches.WRITE_WINDOW
+        highest = held.min(axis=1)
+        refined = np.ones(count, dtype=bool)
+        for group in np.unique(groups):
+            members = np.nonzero(groups == group)[0]
+            if keep is not None and keep < members.size:
+                limit = np.sort(highest[members])[keep - 1]
+                refined[members] = highest[members] - reach <= limit
+        tops = {(index, side): min(held[index, side] + benches.WRITE_ABOVE, setup.supply)
+                for index in np.nonzero(refined & np.isfinite(highest))[0] for side in range(len(SIDES))
+                if held[index, side] - reach <= highest[index]}
+
+        # fine windows, moved until each one holds its flip
+        for attempt in range(benches.WRITE_PASSES):
+            if not tops:
+                break
+            indices = sorted({index for index, _ in tops})
+            row_tops = [[tops.get((index, side)) for side in range(len(SIDES))] for index in indices]
+            rows = self.flip_curves(shift_rows[indices], f"{run_name}_window{attempt}", row_tops)
+            for index, row in zip(indices, rows):
+                for side, (bitline, difference) in enumerate(row):
+                    top = tops.get((index, side))
+                    if top is None:
+                        continue
+                    # Newton can land on the flipped state up to several millivolts before a fold, so a
+                    # cell that flipped on the way to its window is tried again with the window a
+                    # little higher, where the steps fall differently
+                    if difference[0] <= 0:
+                        if top >= setup.supply:
+                            raise failure(index, side, "the cell flipped before its fine window")
+                        tops[index, side] = min(top + benches.WRITE_ABOVE, setup.supply)
+                        continue
+                    found = flip(index, side, bitline, difference)
+                    if found is not None:
+                        flips[index, side] = found[0]
+                        del tops[index, side]
+                    elif top - benches.WRITE_WINDOW <= floor:
+                        flips[index, side] = -np.inf
+                        del tops[index, side]
+                    else:
+                        tops[index, side] = top - benches.WRITE_WINDOW + benches.WRITE_ABOVE
+        if tops:
+            (index, side), top = next(iter(tops.items()))
+            raise failure(index, side, f"no flip in {benches.WRITE_PASSES} fine windows, the last "
+                                       f"starting at {top:.4f} V")
+
+        lowest = flips.min(axis=1)
+        bounds = lowest < floor
+        if np.any(bounds):
+            setup.notes.append(f"{run_name}: {np.sum(bounds)} points never flipped, so their margin is only "
                                f"a bound at {floor * 1e3:.0f} mV")
-        return self.finish(run_name, shift_rows, values, outputs, bounds)
+        return self.finish(run_name, shift_rows, np.maximum(lowest, floor), [], bounds, ~refined)
 
 
 class Read(Mode):
@@ -152,12 +249,12 @@ class Read(Mode):
             setup.trip = trip
         return setup.trip
 
-    def margins(self, shift_rows, run_name):
+    def margins(self, shift_rows, run_name, groups=None, keep=None):
         setup = self.setup
         trip = self.trip(f"{run_name}_trip")
         deck, outputs = benches.read_deck(run_name, setup.header, setup.netlist, setup.bitcell,
                                           setup.supply, shift_rows, setup.read_window)
-        spice.run(deck, run_name, setup.folder, outputs)
+        self.simulate(deck, run_name, outputs, shift_rows)
         values, bounds = [], []
         for output in outputs:
             wave = spice.read_table(self.path(output), 3)

@@ -17,7 +17,7 @@ class SearchError(Exception):
 
 def factorial_margins(mode, radius, run_name):
     rows = scale_to_radius(mode.levels, radius) * mode.sigmas
-    return mode.margins(rows, run_name)
+    return mode.margins(rows, run_name, keep=RAYS[mode.name])
 
 
 def worst_directions(levels, margins, count):
@@ -28,7 +28,8 @@ def worst_directions(levels, margins, count):
 def ray_margins(mode, directions, radii, run_name):
     """Worst margin over the directions at each radius, and whether it is only a bound."""
     rows = np.array([radius * direction * mode.sigmas for direction in directions for radius in radii])
-    margins = mode.margins(rows, run_name).reshape(len(directions), len(radii))
+    radius_of_row = np.tile(np.arange(len(radii)), len(directions))
+    margins = mode.margins(rows, run_name, groups=radius_of_row, keep=1).reshape(len(directions), len(radii))
     bounds = np.asarray(mode.bounds, dtype=bool).reshape(len(directions), len(radii))
     worst = margins.argmin(axis=0)
     columns = np.arange(len(radii))

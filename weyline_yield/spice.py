@@ -6,7 +6,9 @@ import numpy as np
 
 
 class SimulationError(Exception):
-    pass
+    def __init__(self, message, point=None):
+        super().__init__(message)
+        self.point = point
 
 
 # gmin and source stepping warnings are normal at a flip, so only a failed analysis counts
@@ -14,10 +16,34 @@ FATAL = re.compile(r"\berror\b|aborted|doanalyses|analysis failed|transient op f
                    r"timestep too small|no such|unable to find|could not find|unknown", re.IGNORECASE)
 
 
-def check_log(text, name):
+POINT = re.compile(r"^weyline point (\d+)$")
+LIMIT = re.compile(r"condition met: stop\s+after (\d+)")
+
+
+def fault(text, name):
+    """Error for the first fatal line, naming the point that the deck was running then, or None."""
+    point = None
     for line in text.splitlines():
+        marker = POINT.match(line.strip())
+        if marker:
+            point = int(marker.group(1))
+            continue
+        where = f"ngspice run {name}" if point is None else f"ngspice run {name}, point {point}"
+        limit = LIMIT.search(line)
+        if limit:
+            return SimulationError(f"{where}: the simulation did not finish within {limit.group(1)} points",
+                                   point)
         if FATAL.search(line):
-            raise SimulationError(f"ngspice run {name}: {line.strip()}")
+            return SimulationError(f"{where}: {line.strip()}", point)
+    return None
+
+
+def check_log(text, name, status=0, log_path=None):
+    error = fault(text, name)
+    if error:
+        raise error
+    if status != 0:
+        raise SimulationError(f"ngspice run {name} exited with {status}, see {log_path or 'its log'}")
     if "weyline run complete" not in text:
         raise SimulationError(f"ngspice run {name} stopped before its last command")
 
@@ -44,9 +70,7 @@ def run(deck, name, folder, outputs=()):
     except OSError:
         raise SimulationError(f"ngspice run {name} left no log ({log_path})") from None
     log += result.stdout
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice run {name} exited with {result.returncode}, see {log_path}")
-    check_log(log, name)
+    check_log(log, name, result.returncode, log_path)
     return log
 
 

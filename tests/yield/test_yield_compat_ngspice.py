@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from weyline_yield import cell, netlist, points, spice
+from weyline_yield import benches, cell, netlist, points, spice
 from weyline_yield.modes import Hold, Setup, Write
 
 # this file runs ngspice with and without the sign-off tool's HSPICE compatibility mode, under a
@@ -38,15 +38,16 @@ def five_sigma_rows(indices):
     return points.scale_to_radius(points.factorial_levels(6)[indices], 5.0)
 
 
-@pytest.mark.parametrize("mode_class", [Hold, Write])
-def test_compatibility_mode_gives_the_same_margins(mode_class, header, tmp_path, monkeypatch):
+# the write flip is resolved to one step of the fine window
+@pytest.mark.parametrize("mode_class, tolerance", [(Hold, 2e-6), (Write, benches.WRITE_FINE_STEP)])
+def test_compatibility_mode_gives_the_same_margins(mode_class, tolerance, header, tmp_path, monkeypatch):
     # point 0 has every device at -2.04 sigma, where the write sweep used to start flipped
     rows = five_sigma_rows([0, 364, 727])
     plain, plain_log = margins_with("plain", mode_class, rows, header, tmp_path, monkeypatch)
     hsa, hsa_log = margins_with("hsa", mode_class, rows, header, tmp_path, monkeypatch)
     assert "Compatibility modes selected: hs a" in hsa_log
     assert "No compatibility mode selected" in plain_log
-    assert np.allclose(hsa, plain, rtol=0, atol=2e-6)
+    assert np.allclose(hsa, plain, rtol=0, atol=tolerance)
     assert np.all((0.2 < plain) & (plain < 0.6))
 
 
@@ -56,7 +57,7 @@ def test_write_mirror_points_agree(header, tmp_path, monkeypatch):
     rows[0] = [0.4, -0.6, 1.0, 0.0, 2.0, -1.2]
     rows[1] = [-0.6, 0.4, 0.0, 1.0, -1.2, 2.0]
     values, _ = margins_with("hsa", Write, rows, header, tmp_path, monkeypatch)
-    assert values[0] == pytest.approx(values[1], abs=2e-5)
+    assert values[0] == pytest.approx(values[1], abs=benches.WRITE_FINE_STEP)
 
 
 def test_cell_upset_with_both_bitlines_high_is_an_error(header, tmp_path, monkeypatch):

@@ -52,58 +52,41 @@ def test_butterfly_rejects_bad_curves():
         curves.butterfly_lobes(sweep, SUPPLY - sweep, (SUPPLY - sweep)[:5])
 
 
-def write_curve(bitline_of_drive, difference_of_drive, count=241):
-    drive = np.linspace(SUPPLY - 0.005, 0, count)
-    return drive, bitline_of_drive(drive), difference_of_drive(drive)
+def write_curve(difference_of_bitline, count=131):
+    bitline = np.linspace(SUPPLY, -0.1, count)
+    return bitline, difference_of_bitline(bitline)
 
 
-def test_write_flip_at_the_fold():
-    # the bitline that holds the node falls to 0.31 V at a node of 0.9 V, then rises again
-    curve = write_curve(lambda drive: 0.31 + 2.0 * (drive - 0.9) ** 2, lambda drive: drive - 0.55)
-    assert curves.write_flip(*curve, SUPPLY) == pytest.approx(0.31, abs=1e-9)
+def test_write_flip_at_the_jump():
+    # the cell holds 1 down to a bitline of 0.31 V, then jumps to 0
+    curve = write_curve(lambda bitline: np.where(bitline > 0.31, 0.6 + bitline, -1.1))
+    flip, above, below = curves.write_flip(*curve)
+    assert (above, below) == pytest.approx((0.32, 0.31))
+    assert above >= flip >= below
 
 
 def test_write_flip_where_the_nodes_cross():
-    # the bitline keeps falling, and the nodes cross at a node of 0.6 V, where it is 0.2 V
-    curve = write_curve(lambda drive: drive - 0.4, lambda drive: drive - 0.6)
-    assert curves.write_flip(*curve, SUPPLY) == pytest.approx(0.2, abs=1e-9)
+    # the difference falls smoothly and reaches zero at a bitline of 0.2 V
+    flip, above, below = curves.write_flip(*write_curve(lambda bitline: bitline - 0.2))
+    assert flip == pytest.approx(0.2, abs=1e-9)
+    assert above > 0.2 >= below
 
 
-def test_write_flip_starts_where_the_bitline_comes_down_to_the_supply():
-    # the dip to 1.25 V at a node of 1.1 V stays above the supply, so only the fold at 0.4 V counts
-    def bitline(drive):
-        return np.where(drive > 1.0, 1.25 + 20 * (drive - 1.1) ** 2, 0.4 + (drive - 0.7) ** 2)
-    curve = write_curve(bitline, lambda drive: drive - 0.5)
-    assert curves.write_flip(*curve, SUPPLY) == pytest.approx(0.4, abs=1e-6)
-
-
-@pytest.mark.parametrize("bitline, difference", [
-    (lambda drive: np.full(drive.shape, SUPPLY + 0.2), lambda drive: drive - 0.5),
-    (lambda drive: 0.2 + drive * 0.0, lambda drive: drive - 2.0)])
-def test_write_flip_refuses_a_cell_that_lost_its_state_at_the_start(bitline, difference):
+def test_write_flip_refuses_a_cell_that_lost_its_state_at_the_start():
     with pytest.raises(curves.CurveError, match="does not hold its state"):
-        curves.write_flip(*write_curve(bitline, difference), SUPPLY)
+        curves.write_flip(*write_curve(lambda bitline: bitline - 2.0))
 
 
-def test_write_flip_needs_a_flip_and_a_falling_drive():
-    drive, bitline, difference = write_curve(lambda drive: drive - 0.4, lambda drive: drive + 0.1)
-    with pytest.raises(curves.CurveError, match="ends before"):
-        curves.write_flip(drive, bitline, difference, SUPPLY)
+def test_write_flip_of_a_cell_that_never_flips():
+    assert curves.write_flip(*write_curve(lambda bitline: bitline + 0.5)) is None
+
+
+def test_write_flip_needs_a_falling_bitline():
+    bitline, difference = write_curve(lambda bitline: bitline - 0.2)
     with pytest.raises(curves.CurveError, match="must fall"):
-        curves.write_flip(drive[::-1], bitline, difference, SUPPLY)
-
-
-def test_write_flip_stops_at_the_clamp():
-    # the bitline plunges to a clamp at -0.6 V before the nodes cross at a node of 0.3 V
-    curve = write_curve(lambda drive: np.maximum(0.5 - 5 * (1.2 - drive), -0.6), lambda drive: drive - 0.3)
-    assert curves.write_flip(*curve, SUPPLY, lowest=-0.6) == -0.6
-
-
-def test_parabola_lowest_point():
-    assert curves.lowest_of_parabola((1.0, 0.8, 0.5), (0.5, 0.1, 0.25)) == pytest.approx(
-        min(np.polyval(np.polyfit((1.0, 0.8, 0.5), (0.5, 0.1, 0.25), 2), np.linspace(0.5, 1.0, 100001))),
-        abs=1e-8)
-    assert curves.lowest_of_parabola((1.0, 1.0, 0.5), (0.5, 0.1, 0.25)) == 0.1
+        curves.write_flip(bitline[::-1], difference)
+    with pytest.raises(curves.CurveError, match="two equal"):
+        curves.write_flip(bitline, difference[:5])
 
 
 def test_first_crossing_interpolates():

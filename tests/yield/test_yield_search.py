@@ -23,7 +23,7 @@ class Linear(Mode):
     def sigmas(self):
         return np.array([0.01, 0.02])
 
-    def margins(self, shift_rows, run_name):
+    def margins(self, shift_rows, run_name, groups=None, keep=None):
         self.runs += 1
         values = self.start - np.abs(np.asarray(shift_rows) / self.sigmas) @ self.slopes
         if self.floor is not None:
