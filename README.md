@@ -52,7 +52,48 @@ because the output latch opens first.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the whole sign-off run, `signoff run
+signoff/weyline.toml`, on the schematic netlists with estimated wire
+loads. Nothing is drawn or extracted yet, so the rows that the
+specification judges on an extracted column are judged here on the
+schematic, and the real-number model does not exist yet. Corners are tt
+(1.8 V, 25 C), ss (1.2 V, 0 C), ff (1.8 V, 70 C), sf (1.2 V, 0 C) and fs
+(1.2 V, 70 C); a row's own supply or temperature overrides them where
+shown.
+
+| Row | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| function_tt: bits right, alternating writes and reads at 50 MHz | at least 256 | 256 | tt | rw50 | schematic |
+| checkerboard: bits right, checkerboard and inverse at 25 MHz | at least 512 | 512 | every corner | checkerboard | schematic |
+| read_access | at most 8 ns | 3.74 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | schematic |
+| read_disturb: stored-node move during a read | at most 50 mV | 35.2 mV | ff | disturb | schematic |
+| hold_margin at 5 sigma | at least 200 mV | 337.9 mV | sf, 1.2 V, 0 C | factorial | schematic |
+| write_margin at 5 sigma | at least 100 mV | 310.2 mV | fs, 1.2 V, 0 C | factorial | schematic |
+| leakage: array and bitline periphery | at most 2 uA | 0.83 uA | ff | leakage | schematic |
+| supply_current at 50 MHz | at most 0.5 mA | 0.101 mA | tt | rw50 | schematic |
+| vmin (stretch): supply for 99% yield of 4 kbit | at most 1.0 V | 0.893 V | tt | vmin | schematic |
+| model_agreement | at most 15% | not built | tt | | model |
+| March self-test rows | | not built | | | |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.26 ns | ff | end_of_write |
+| end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.28 ns | ff | end_of_write |
+| input_hold: bits right with inputs changing 0.2 ns after the falling edge | at least 80 | 80 | ss and ff | input_hold |
+| keeper_ratio: 5-sigma read current over keeper current | at least 10 | 27.0 | fs | keeper |
+| keeper_hold: RBL above the trip point, clock stopped, 16 cells leaking | at least 0 mV | 685 mV | sf, 70 C | keeper |
+| read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 1.02 ns | ss, 1.2 V, 70 C | factorial |
+| cell_yield: 4-kbit yield by the Poisson formula | at least 99% | 100% | every corner | factorial |
+
+The zero-margin radii of the cell lie between 25 and 55 sigma, far
+beyond the range over which the kit's mismatch model was fitted, so the
+yield figure says only that no mode comes near failing at 5 sigma. The
+leakage figure includes the sixteen din latches of the column
+periphery. Read access at ss is slower cold than at the 70 C that the
+row names (4.34 ns at 1.2 V, 0 C without mismatch, from `signoff sim
+signoff/weyline.toml read_access --corner ss --samples 0`).
 
 ## Building and testing
 
