@@ -3,13 +3,15 @@ import re
 import resource
 import sys
 
-from . import benches, cell, curves, netlist, sampler, spice
+from . import benches, cell, curves, netlist, sampler, spice, timing
 from .modes import MODES, Setup
 
 USAGE = "usage: python3 -m weyline_yield factorial|vmin"
 VMIN_SUPPLIES = (0.8, 0.9, 1.0)
-# long enough that a slow read at the lowest supply still reaches the trip point
 VMIN_READ_WINDOW = 10e-9
+# twice the budget, so that a read which stalls is known to fail by a whole budget
+VMIN_WINDOW_PER_BUDGET = 2.0
+SHOWN = {"hold": (1e3, "mV"), "write": (1e3, "mV"), "read": (1e9, "ns")}
 
 
 class UsageError(Exception):
@@ -64,7 +66,7 @@ def setup_from(environ):
         raise UsageError(f"supply {supply} V is outside the range of the devices")
 
     subcircuits = netlist.read_subcircuits(netlist_path)
-    for name in (cell.CELL, benches.PRECHARGE, benches.SENSE):
+    for name in (cell.CELL, benches.PRECHARGE, benches.SENSE, benches.ROW_DRIVER):
         if name not in subcircuits:
             raise netlist.NetlistError(f"{netlist_path} holds no subcircuit {name}")
     bitcell = cell.identify(subcircuits[cell.CELL])
@@ -91,31 +93,35 @@ def vmin_command(environ):
     base = setup_from(environ)
     radius = sampler.target_radius()
     print(f"vmin sampler at radius {radius:.3f} sigma, supplies {VMIN_SUPPLIES} V", file=sys.stderr)
+    budgets, notes = timing.budgets(base.header, base.netlist, base.bitcell, base.folder, VMIN_SUPPLIES)
+    for note in notes:
+        print(note, file=sys.stderr)
+
     worst = {mode.name: [] for mode in MODES}
+    bounds = {mode.name: [] for mode in MODES}
     for supply in VMIN_SUPPLIES:
+        window = max(VMIN_READ_WINDOW, VMIN_WINDOW_PER_BUDGET * budgets[supply])
         setup = Setup(header=base.header, netlist=base.netlist, folder=base.folder, supply=supply,
-                      bitcell=base.bitcell, read_window=VMIN_READ_WINDOW)
+                      bitcell=base.bitcell, read_window=window, read_budget=budgets[supply])
         for mode_class in MODES:
             mode = mode_class(setup)
             margins = sampler.factorial_margins(mode, radius, f"{mode.name}_vmin_{supply:g}")
             index, value = curves.worst(margins)
-            if mode.bounds[index]:
-                raise sampler.SearchError(f"worst {mode.name} margin at {supply:g} V is only a bound, "
-                                          "so it cannot be interpolated")
             worst[mode.name].append(value - mode.zero)
+            bounds[mode.name].append(bool(mode.bounds[index]))
         for note in setup.notes:
             print(note, file=sys.stderr)
-    limits = {}
+
     for name, margins in worst.items():
-        limits[name] = sampler.supply_at_zero(VMIN_SUPPLIES, margins)
-        shown = "below the lowest supply" if limits[name] is None else f"{limits[name]:.3f} V"
-        print(f"{name}: worst margins {', '.join(f'{m:.4g}' for m in margins)}, zero at {shown}",
+        scale, unit = SHOWN[name]
+        shown = ", ".join(f"{margin * scale:.4g}{' (bound)' if bound else ''}"
+                          for margin, bound in zip(margins, bounds[name]))
+        print(f"{name}: worst margins {shown} {unit} at {', '.join(f'{supply:g}' for supply in VMIN_SUPPLIES)} V",
               file=sys.stderr)
-    found = [value for value in limits.values() if value is not None]
-    if not found:
-        raise sampler.SearchError(f"every margin is positive down to {VMIN_SUPPLIES[0]} V, "
-                                  "so Vmin is undecided")
-    print_figures({"vmin_v": max(found)})
+    figures, notes = sampler.vmin_figures(VMIN_SUPPLIES, worst, bounds)
+    for note in notes + [sampler.vmin_caveat()]:
+        print(note, file=sys.stderr)
+    print_figures(figures)
 
 
 COMMANDS = {"factorial": factorial_command, "vmin": vmin_command}

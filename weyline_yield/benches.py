@@ -4,6 +4,7 @@ OPEN_CELL = "weyline_bitcell_open"
 PROBE_CELL = "weyline_bitcell_probe"
 PRECHARGE = "weyline_precharge"
 SENSE = "weyline_sense"
+ROW_DRIVER = "weyline_row_driver"
 
 WIRE_UM = 64.0
 WIRE_FF_PER_UM = 0.12
@@ -31,6 +32,9 @@ TRIP_STEP = 0.002
 READ_START = 0.1e-9
 READ_EDGE = 0.1e-9
 READ_WINDOW = 3e-9
+READ_STEP = 10e-12
+# a long window at a low supply coarsens the step, to stay clear of the point limit
+READ_WINDOW_STEPS = 400
 
 
 def control_start():
@@ -186,8 +190,12 @@ def trip_deck(name, header, netlist, supply):
     return "\n".join(lines) + "\n", [f"{name}.dat"]
 
 
+def read_step(window):
+    return max(READ_STEP, window / READ_WINDOW_STEPS)
+
+
 def read_deck(name, header, netlist, bitcell, supply, shift_rows, window=READ_WINDOW):
-    """The cell under test reads a 1 against the keeper, 15 cells holding 1 and the wire."""
+    """The cell under test reads a 1 against the keeper, 15 leaking cells and the wire."""
     lines = deck_start("weyline read discharge", header, netlist)
     model = bitcell.subcircuit.name
     wire = WIRE_UM * WIRE_FF_PER_UM
@@ -203,7 +211,9 @@ def read_deck(name, header, netlist, bitcell, supply, shift_rows, window=READ_WI
               f"xcell 0 rwl bitline bitline rbl vdd 0 {model}"]
     holders = ["xcell"] + [f"xleak{index}" for index in range(1, LEAKING_CELLS + 1)]
     lines += [f"{holder} 0 0 bitline bitline rbl vdd 0 {model}" for holder in holders[1:]]
-    lines += [f".ic v({holder}.{bitcell.q})={supply} v({holder}.{bitcell.qb})=0" for holder in holders]
+    lines.append(f".ic v(xcell.{bitcell.q})={supply} v(xcell.{bitcell.qb})=0")
+    # the other cells store 0, because a stored 1 turns on their read buffers and helps rbl fall
+    lines += [f".ic v({holder}.{bitcell.q})=0 v({holder}.{bitcell.qb})={supply}" for holder in holders[1:]]
 
     devices = bitcell.read()
     outputs = []
@@ -211,7 +221,73 @@ def read_deck(name, header, netlist, bitcell, supply, shift_rows, window=READ_WI
     for index, shifts in enumerate(shift_rows):
         outputs.append(f"{name}_{index}.dat")
         lines += point_start(index) + alter_lines(["xcell"], devices, shifts)
-        lines += bounded_tran(f"2p {READ_START + window:.4e} 0 10p")
+        lines += bounded_tran(f"2p {READ_START + window:.4e} 0 {read_step(window):.4e}")
         lines += [f"wrdata {outputs[-1]} v(rwl) v(rbl)", "destroy all"]
+    lines += control_end()
+    return "\n".join(lines) + "\n", outputs
+
+
+# read path timing
+REFERENCE_SUPPLY = 1.2
+RBL_BUDGET = 1.5e-9
+ROW_CELLS = 16
+# an inv_1 input and its 20 fF wire, as the benches load dout
+DOUT_LOAD_FF = 22.0
+# the estimated read wordline of netlist/weyline_wires.sp, with the row's cells at its far end
+RWL_WIRE_OHM = (36.0, 36.0)
+RWL_WIRE_FF = (2.4, 4.8, 2.4)
+TIMING_START = 0.2e-9
+TIMING_EDGE = 0.1e-9
+# rbl falls at 1.2 V/ns at 1.2 V, between a nominal cell at tt and a cell that just meets its budget
+RBL_RAMP = 1.0e-9
+TIMING_STEP = 20e-12
+TIMING_WINDOW = 40e-9
+
+
+def timing_stop():
+    return TIMING_START + TIMING_WINDOW
+
+
+def timing_deck(name, header, netlist, bitcell, supplies):
+    """Row driver and sense stage at each supply in turn, with the sense trip point before each transient.
+
+    The edges are unit ramps times v(vdd), so that only the supply source changes between supplies.
+    """
+    lines = deck_start("weyline read path timing", header, netlist)
+    model = bitcell.subcircuit.name
+    end = TIMING_START + TIMING_EDGE
+    lines += [f"vsupply vdd 0 {supplies[0]}",
+              f"vstep step 0 pwl(0 0 {TIMING_START:.4e} 0 {end:.4e} 1)",
+              f"vfall fall 0 pwl(0 1 {TIMING_START:.4e} 1 {TIMING_START + RBL_RAMP:.4e} 0)",
+              "brd_en rd_en 0 v=v(vdd)*v(step)",
+              "bsense_rbl sense_rbl 0 v=v(vdd)*v(fall)"]
+
+    # row driver and its loaded read wordline
+    lines += [f"xrow 0 0 rd_en 0 rwl_drive wwl vdd 0 {ROW_DRIVER}",
+              f"rrwl1 rwl_drive rwl_mid {RWL_WIRE_OHM[0]}",
+              f"rrwl2 rwl_mid rwl {RWL_WIRE_OHM[1]}",
+              f"crwl1 rwl_drive 0 {RWL_WIRE_FF[0]}f",
+              f"crwl2 rwl_mid 0 {RWL_WIRE_FF[1]}f",
+              f"crwl3 rwl 0 {RWL_WIRE_FF[2]}f"]
+    # the row's cells are written to 1, so every read select forms its channel as rwl rises
+    lines += [f"xrow_cell{index} vdd rwl vdd 0 vdd vdd 0 {model}" for index in range(ROW_CELLS)]
+
+    # sense stage with its keeper gate and dout load
+    lines += [f"xsense sense_rbl vdd dout sense_node vdd 0 {SENSE}",
+              f"xkeeper sense_rbl vdd sense_node vdd 0 {PRECHARGE}",
+              f"cdout dout 0 {DOUT_LOAD_FF}f",
+              f"vtrip trip_in 0 {supplies[0]}",
+              f"xtrip trip_in vdd trip_dout trip_node vdd 0 {SENSE}"]
+
+    lines += control_start()
+    outputs = []
+    for index, supply in enumerate(supplies):
+        trip, wave = f"{name}_trip_{index}.dat", f"{name}_{index}.dat"
+        outputs += [trip, wave]
+        lines += point_start(index)
+        lines += [f"alter vsupply dc = {supply}", f"alter vtrip dc = {supply}",
+                  f"dc vtrip {supply} 0 {-TRIP_STEP}", f"wrdata {trip} v(trip_node)", "destroy all"]
+        lines += bounded_tran(f"{TIMING_STEP:.4e} {timing_stop():.4e} 0 {TIMING_STEP:.4e}")
+        lines += [f"wrdata {wave} v(rd_en) v(rwl) v(sense_rbl) v(dout)", "destroy all"]
     lines += control_end()
     return "\n".join(lines) + "\n", outputs

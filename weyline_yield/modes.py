@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import benches, cell, curves, spice
+from . import benches, cell, curves, spice, timing
 from .points import factorial_levels
 
 
@@ -15,6 +15,7 @@ class Setup:
     supply: float
     bitcell: cell.Bitcell
     read_window: float = benches.READ_WINDOW
+    read_budget: float = None
     trip: float = None
     notes: list = field(default_factory=list)
 
@@ -123,7 +124,8 @@ class Write(Mode):
         return self.setup.bitcell.core()
 
     def flip_curves(self, shift_rows, run_name, tops=None):
-        """Falling bitline and node difference of each side of each row, over the measured ramp."""
+        """Falling bitline and node difference of each side of each row, over the measured ramp, and the
+        node difference of each side at the start state."""
         setup = self.setup
         deck, outputs = benches.write_deck(run_name, setup.header, setup.netlist, setup.bitcell,
                                            setup.supply, shift_rows, tops)
@@ -131,11 +133,12 @@ class Write(Mode):
         _, start, stop = benches.write_sweep(setup.supply, tops is not None)
         sweeps = spice.read_sweeps(self.path(outputs[0]), 7, len(shift_rows), stop)
         os.remove(self.path(outputs[0]))
-        rows = []
+        rows, starts = [], []
         for sweep in sweeps:
             ramp = sweep[sweep[:, 0] >= start * (1 - 1e-9)]
             rows.append([(ramp[:, bitline], ramp[:, high] - ramp[:, low]) for bitline, high, low in COLUMNS])
-        return rows
+            starts.append([sweep[0, high] - sweep[0, low] for _, high, low in COLUMNS])
+        return rows, starts
 
     def margins(self, shift_rows, run_name, groups=None, keep=None):
         """Flip point of each row from a coarse sweep, refined in fine windows.
@@ -162,8 +165,17 @@ class Write(Mode):
         # coarse sweep down to the floor
         flips = np.full((count, len(SIDES)), -np.inf)
         held = np.full((count, len(SIDES)), -np.inf)
-        for index, row in enumerate(self.flip_curves(shift_rows, run_name)):
+        easy = np.zeros((count, len(SIDES)), dtype=bool)
+        rows, starts = self.flip_curves(shift_rows, run_name)
+        for index, (row, start) in enumerate(zip(rows, starts)):
             for side, (bitline, difference) in enumerate(row):
+                if start[side] <= 0:
+                    raise failure(index, side, "the cell did not start in the state set at the operating point")
+                # a cell that writes with both bitlines at the supply needs no bitline drive at all
+                if difference[0] <= 0:
+                    easy[index, side] = True
+                    flips[index, side], held[index, side] = setup.supply, np.inf
+                    continue
                 found = flip(index, side, bitline, difference)
                 if found is not None:
                     flips[index, side], held[index, side], _ = found
@@ -179,7 +191,7 @@ class Write(Mode):
                 refined[members] = highest[members] - reach <= limit
         tops = {(index, side): min(held[index, side] + benches.WRITE_ABOVE, setup.supply)
                 for index in np.nonzero(refined & np.isfinite(highest))[0] for side in range(len(SIDES))
-                if held[index, side] - reach <= highest[index]}
+                if not easy[index, side] and held[index, side] - reach <= highest[index]}
 
         # fine windows, moved until each one holds its flip
         for attempt in range(benches.WRITE_PASSES):
@@ -187,18 +199,25 @@ class Write(Mode):
                 break
             indices = sorted({index for index, _ in tops})
             row_tops = [[tops.get((index, side)) for side in range(len(SIDES))] for index in indices]
-            rows = self.flip_curves(shift_rows[indices], f"{run_name}_window{attempt}", row_tops)
-            for index, row in zip(indices, rows):
+            rows, starts = self.flip_curves(shift_rows[indices], f"{run_name}_window{attempt}", row_tops)
+            for index, row, start in zip(indices, rows, starts):
                 for side, (bitline, difference) in enumerate(row):
                     top = tops.get((index, side))
                     if top is None:
+                        continue
+                    if start[side] <= 0:
+                        raise failure(index, side, "the cell did not start in the state set at the operating point")
+                    # with its window at the supply, the bitline never left the supply, so the cell wrote
+                    # with both bitlines high
+                    if difference[0] <= 0 and top >= setup.supply:
+                        easy[index, side] = True
+                        flips[index, side] = setup.supply
+                        del tops[index, side]
                         continue
                     # Newton can land on the flipped state up to several millivolts before a fold, so a
                     # cell that flipped on the way to its window is tried again with the window a
                     # little higher, where the steps fall differently
                     if difference[0] <= 0:
-                        if top >= setup.supply:
-                            raise failure(index, side, "the cell flipped before its fine window")
                         tops[index, side] = min(top + benches.WRITE_ABOVE, setup.supply)
                         continue
                     found = flip(index, side, bitline, difference)
@@ -217,6 +236,9 @@ class Write(Mode):
 
         lowest = flips.min(axis=1)
         bounds = lowest < floor
+        if np.any(easy):
+            setup.notes.append(f"{run_name}: {np.sum(easy.any(axis=1))} points write with both bitlines at "
+                               f"{setup.supply:g} V, so that side's margin is the supply")
         if np.any(bounds):
             setup.notes.append(f"{run_name}: {np.sum(bounds)} points never flipped, so their margin is only "
                                f"a bound at {floor * 1e3:.0f} mV")
@@ -226,13 +248,26 @@ class Write(Mode):
 class Read(Mode):
     name = "read"
     unit = "s"
-    budget = 1.5e-9
     batches = (np.arange(0.0, 20.1, 1.0), np.arange(22.0, 40.1, 2.0), np.arange(44.0, 80.1, 4.0),
                np.arange(88.0, 160.1, 8.0))
 
     @property
     def devices(self):
         return self.setup.bitcell.read()
+
+    @property
+    def budget(self):
+        """Rbl fall budget at the setup's supply, simulated once for the setup."""
+        setup = self.setup
+        if setup.read_budget is None:
+            if abs(setup.supply - benches.REFERENCE_SUPPLY) < 1e-9:
+                setup.read_budget = benches.RBL_BUDGET
+            else:
+                found, notes = timing.budgets(setup.header, setup.netlist, setup.bitcell, setup.folder,
+                                              [setup.supply])
+                setup.read_budget = found[setup.supply]
+                setup.notes.extend(notes)
+        return setup.read_budget
 
     def trip(self, run_name):
         """Sense trip point, simulated once for the setup."""
@@ -245,13 +280,17 @@ class Read(Mode):
             trip = curves.trip_point(sweep[:, 0], sweep[:, 1], setup.supply)
             if trip is None or not 0 < trip < setup.supply:
                 raise spice.SimulationError(f"{run_name}: {benches.SENSE} output never crosses half the supply")
-            setup.notes.append(f"sense trip point {trip:.3f} V")
+            setup.notes.append(f"sense trip point {trip:.3f} V at {setup.supply:g} V")
             setup.trip = trip
         return setup.trip
 
     def margins(self, shift_rows, run_name, groups=None, keep=None):
         setup = self.setup
         trip = self.trip(f"{run_name}_trip")
+        budget = self.budget
+        if setup.read_window <= budget:
+            raise spice.SimulationError(f"{run_name}: the {setup.read_window * 1e9:.2f} ns read window does not "
+                                        f"reach past the {budget * 1e9:.2f} ns budget")
         deck, outputs = benches.read_deck(run_name, setup.header, setup.netlist, setup.bitcell,
                                           setup.supply, shift_rows, setup.read_window)
         self.simulate(deck, run_name, outputs, shift_rows)
@@ -265,7 +304,7 @@ class Read(Mode):
             bounds.append(fall is None)
             if fall is None:
                 fall = wave[-1, 0] - (benches.READ_START + benches.READ_EDGE / 2)
-            values.append(self.budget - fall)
+            values.append(budget - fall)
         if any(bounds):
             setup.notes.append(f"{run_name}: rbl stayed above the trip point in {sum(bounds)} runs, so their "
                                f"margin is only a bound at the end of the {setup.read_window * 1e9:.1f} ns window")

@@ -98,9 +98,12 @@ def factorial(modes):
     return figures, notes
 
 
-def target_radius(target=TARGET_YIELD, iterations=80):
-    """Radius that gives the target array yield when every mode fails there."""
-    regions = sum(stats.MIRROR_REGIONS.values())
+def target_radius(target=TARGET_YIELD, regions=None, iterations=80):
+    """Radius that gives the target array yield when every one of the regions fails there.
+
+    By default the regions are those of every mode, which is the radius at which the modes tie.
+    """
+    regions = sum(stats.MIRROR_REGIONS.values()) if regions is None else regions
     fraction = -math.log(target) / stats.ARRAY_BITS / regions
     low, high = 0.0, 40.0
     for _ in range(iterations):
@@ -112,23 +115,66 @@ def target_radius(target=TARGET_YIELD, iterations=80):
     return (low + high) / 2
 
 
-def supply_at_zero(supplies, margins):
-    """Lowest supply with a non-negative margin, from a quadratic through three points.
+def supply_at_zero(supplies, margins, bounds=None):
+    """Lowest supply above which the margin stays positive, and whether it is only a bound.
 
-    Returns None when the margin is positive at every supply.
+    The crossing above the highest failing supply comes from a quadratic through three neighbouring
+    supplies, or from a straight line where the quadratic has no root between them. Returns None
+    when the margin is positive at every supply.
     """
     supplies, margins = np.asarray(supplies, dtype=float), np.asarray(margins, dtype=float)
-    if supplies.shape != (3,) or margins.shape != (3,) or np.any(np.diff(supplies) <= 0):
-        raise SearchError("Vmin needs margins at three rising supplies")
+    bounds = np.zeros(margins.shape, dtype=bool) if bounds is None else np.asarray(bounds, dtype=bool)
+    if (supplies.ndim != 1 or supplies.size < 3 or margins.shape != supplies.shape
+            or bounds.shape != supplies.shape or np.any(np.diff(supplies) <= 0)):
+        raise SearchError("Vmin needs margins at three or more rising supplies")
+    if not np.all(np.isfinite(margins)):
+        raise SearchError("Vmin needs finite margins")
     if np.all(margins > 0):
         return None
     if margins[-1] <= 0:
         raise SearchError(f"margin is not positive even at {supplies[-1]:g} V")
     index = int(np.nonzero(margins <= 0)[0][-1])
     low, high = supplies[index], supplies[index + 1]
-    coefficients = np.polyfit(supplies, margins, 2)
-    roots = [root.real for root in np.roots(coefficients)
-             if abs(root.imag) < 1e-12 and low - 1e-12 <= root.real <= high + 1e-12]
+
+    # the true margin lies below a bound, so a line to it would put the crossing too low
+    if bounds[index]:
+        return float(high), True
+    first = min(max(index - 1, 0), supplies.size - 3)
+    chosen = slice(first, first + 3)
+    roots = []
+    if not np.any(bounds[chosen]):
+        coefficients = np.polyfit(supplies[chosen], margins[chosen], 2)
+        roots = [root.real for root in np.roots(coefficients)
+                 if abs(root.imag) < 1e-12 and low - 1e-12 <= root.real <= high + 1e-12]
     if not roots:
-        return float(low + (high - low) * (-margins[index]) / (margins[index + 1] - margins[index]))
-    return float(max(roots))
+        return float(low + (high - low) * (-margins[index]) / (margins[index + 1] - margins[index])), False
+    return float(max(roots)), False
+
+
+def vmin_figures(supplies, worst, bounds):
+    """Vmin of each mode and of the cell, in print order, and notes for the log.
+
+    worst and bounds map each mode to its worst margin less its zero at each supply, and whether
+    that margin is only a bound.
+    """
+    figures, notes = {}, []
+    for name, margins in worst.items():
+        found = supply_at_zero(supplies, margins, bounds[name])
+        if found is None:
+            figures[f"vmin_{name}_v"] = float(supplies[0])
+            notes.append(f"{name}: margin positive at every supply down to {supplies[0]:g} V, so vmin_{name}_v "
+                         "is that supply, a bound")
+            continue
+        figures[f"vmin_{name}_v"], bound = found
+        if bound:
+            notes.append(f"{name}: the failing margin next below {found[0]:g} V is only a bound, so "
+                         f"vmin_{name}_v is taken at that supply")
+    names = list(figures)
+    figures["vmin_v"] = max(figures[name] for name in names)
+    return figures, notes
+
+
+def vmin_caveat():
+    return (f"vmin_v is a bound that errs high: every mode is held at {target_radius():.2f} sigma, where the "
+            f"three modes tie, while a mode that dominates needs only {target_radius(regions=2):.2f} sigma "
+            f"(hold or write) or {target_radius(regions=1):.2f} sigma (read)")

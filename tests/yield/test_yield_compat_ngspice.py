@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from weyline_yield import benches, cell, netlist, points, spice
+from weyline_yield import benches, cell, netlist, points
 from weyline_yield.modes import Hold, Setup, Write
 
 # this file runs ngspice with and without the sign-off tool's HSPICE compatibility mode, under a
@@ -60,9 +60,16 @@ def test_write_mirror_points_agree(header, tmp_path, monkeypatch):
     assert values[0] == pytest.approx(values[1], abs=benches.WRITE_FINE_STEP)
 
 
-def test_cell_upset_with_both_bitlines_high_is_an_error(header, tmp_path, monkeypatch):
-    # a weak down_qb against a strong pass_qb lets wblb pull qb up until q falls
-    rows = np.zeros((1, 6))
+def test_cell_that_writes_with_both_bitlines_high_takes_the_supply(header, tmp_path, monkeypatch):
+    # a weak down_qb against a strong pass_qb lets wblb pull qb up until q falls, so xone writes with no
+    # bitline drive; the second row does the same on both sides
+    rows = np.zeros((3, 6))
     rows[0, 0], rows[0, 5] = 40.0, -20.0
-    with pytest.raises(spice.SimulationError, match="point 0, xone: the cell does not hold its state"):
-        margins_with("hsa", Write, rows, header, tmp_path, monkeypatch)
+    rows[1, [0, 1]], rows[1, [4, 5]] = 40.0, -20.0
+    mode = Write(setup_in(tmp_path / "easy", header))
+    values = mode.margins(rows * mode.sigmas, "easy")
+    assert values[1] == SUPPLY
+    assert 0.2 < values[2] < 0.6
+    assert 0.2 < values[0] < SUPPLY
+    assert mode.setup.notes == ["easy: 2 points write with both bitlines at 1.2 V, so that side's margin is the supply"]
+    assert not mode.bounds.any()

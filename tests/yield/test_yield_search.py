@@ -82,9 +82,9 @@ def test_worst_directions_order():
 
 def test_supply_at_zero_linear_and_curved():
     supplies = (0.8, 1.0, 1.2)
-    assert sampler.supply_at_zero(supplies, [-0.05, 0.05, 0.15]) == pytest.approx(0.9)
+    assert sampler.supply_at_zero(supplies, [-0.05, 0.05, 0.15]) == (pytest.approx(0.9), False)
     curved = [(v - 0.95) * (v + 1.0) for v in supplies]
-    assert sampler.supply_at_zero(supplies, curved) == pytest.approx(0.95)
+    assert sampler.supply_at_zero(supplies, curved) == (pytest.approx(0.95), False)
 
 
 def test_supply_at_zero_outside_range():

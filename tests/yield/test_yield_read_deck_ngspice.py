@@ -1,0 +1,85 @@
+import os
+import re
+
+import numpy as np
+import pytest
+
+from weyline_yield import benches, cell, netlist, spice
+from weyline_yield.modes import Read, Setup
+
+# this file runs ngspice for about two seconds
+
+CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "yield")
+NETLIST = os.path.join(CASES, "read_path_cells.spice")
+SUPPLY = 1.2
+
+
+def bitcell():
+    return cell.identify(netlist.find_subcircuit(NETLIST, cell.CELL))
+
+
+def read_setup(header, folder):
+    return Setup(header=header, netlist=NETLIST, folder=str(folder), supply=SUPPLY, bitcell=bitcell())
+
+
+def instances_on_rbl(deck):
+    return [line.split() for line in deck.splitlines()
+            if line.startswith("x") and line.split()[-1] == cell.CELL and line.split()[5] == "rbl"]
+
+
+def test_fifteen_leaking_cells_store_zero():
+    deck, _ = benches.read_deck("read", "header.spice", NETLIST, bitcell(), SUPPLY, np.zeros((1, 2)))
+    cells = instances_on_rbl(deck)
+    assert len(cells) == 16
+    # only the cell under test has its read wordline, the others sit on rwl = 0
+    assert [fields[2] for fields in cells] == ["rwl"] + ["0"] * 15
+    states = dict(re.findall(r"v\((x\w+)\.q\)=(\S+)", deck))
+    assert states.pop("xcell") == f"{SUPPLY}"
+    assert sorted(states) == sorted(fields[0] for fields in cells[1:])
+    assert set(states.values()) == {"0"}
+    assert len(re.findall(r"v\(xleak\d+\.qb\)=1\.2\b", deck)) == 15
+
+
+def test_each_read_device_is_shifted_once():
+    deck, _ = benches.read_deck("read", "header.spice", NETLIST, bitcell(), SUPPLY, np.array([[0.01, -0.02]]))
+    alters = [line for line in deck.splitlines() if line.startswith("alter @m.xcell.")]
+    assert alters == ["alter @m.xcell.xm7.msky130_fd_pr__nfet_01v8[delvto] = base_xcell_0 + 1.000000e-02",
+                      "alter @m.xcell.xm8.msky130_fd_pr__nfet_01v8[delvto] = base_xcell_1 + -2.000000e-02"]
+    assert [device.name for device in bitcell().read()] == ["xm7", "xm8"]
+
+
+def crossing(time, signal, level):
+    """Time of the first sample at or past level, interpolated back to the sample before it."""
+    rising = signal[0] < level
+    for index in range(1, len(time)):
+        if (signal[index] >= level) if rising else (signal[index] <= level):
+            fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    raise AssertionError(f"signal never reaches {level} V")
+
+
+def test_read_margin_against_a_fall_found_by_hand(header, tmp_path):
+    setup = read_setup(header, tmp_path)
+    mode = Read(setup)
+    # read buffer nominal, then 3 sigma weak
+    rows = np.array([[0.0, 0.0], [3.0, 0.0]]) * mode.sigmas
+    margins = mode.margins(rows, "read")
+    trip = setup.trip
+    # the sense stage is a 2.0/0.18 pfet over a 0.42/0.15 nfet, so it trips just under half the supply
+    assert 0.56 < trip < 0.62
+
+    deck, outputs = benches.read_deck("wave", header, NETLIST, setup.bitcell, SUPPLY, rows)
+    spice.run(deck, "wave", str(tmp_path), outputs)
+    falls = []
+    for output in outputs:
+        time, wordline, bitline = spice.read_table(os.path.join(tmp_path, output), 3).T
+        falls.append(crossing(time, bitline, trip) - crossing(time, wordline, SUPPLY / 2))
+    assert margins == pytest.approx([benches.RBL_BUDGET - fall for fall in falls], abs=2e-12)
+
+    # rbl carries 22 fF (7.7 fF of wire, 3.6 fF of precharge, sense and the cell under test, and 0.7 fF
+    # from each of the 15 leaking cells, measured with a 10 uA sink), and the nominal cell sinks 45 uA
+    # at 1.2 V and 43 uA at the trip, so the 0.61 V fall takes 22 fF x 0.61 V / 44 uA = 0.30 ns, plus
+    # about 0.04 ns while rwl finishes its edge and the keeper opposes
+    assert falls[0] == pytest.approx(0.34e-9, rel=0.15)
+    assert margins[0] == pytest.approx(1.16e-9, abs=0.06e-9)
+    assert falls[1] > falls[0]
