@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells netlists test clean
+.PHONY: all cells netlists layout test clean
 
 all: cells netlists
 	signoff sim $(CONFIG) rw50 --corner tt
@@ -27,6 +27,18 @@ build/cells/%.spice: cells/%.sch
 netlists:
 	tclsh netlist/weyline.tcl
 	tclsh benches/stimulus.tcl
+
+# Magic reads its console after a script error, so it is given no input
+layout:
+	rm -f build/layout/weyline_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/weyline_array.tcl < /dev/null
+	test -f build/layout/weyline_array.gds
+
+# the pictures in doc/ are committed; this rule redraws them
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/weyline_array.gds \
+		doc/weyline_array.png doc/weyline_bitcell_layout.png
 
 test: cells netlists
 	$(PYTHON) -m pytest -q tests
