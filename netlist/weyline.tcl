@@ -2,12 +2,13 @@
 # usage, from the project root: tclsh netlist/weyline.tcl [folder]
 
 set out [expr {$argc > 0 ? [lindex $argv 0] : "netlist"}]
+source [file join [file dirname [info script]] card.tcl]
 set bits 16
 set words 16
 
-# wire estimate until the array is drawn
-set pitch_row_um 5.0
-set pitch_column_um 4.0
+# estimate for the periphery's control wires, which run the width of the
+# drawn array; the wordlines and bitlines inside it come from its extraction
+set array_width_um 76.1
 set wire_ff_per_um 0.12
 set wire_ohm_per_um 0.9
 
@@ -17,24 +18,6 @@ proc bus {name count {suffix ""}} {
         lappend names $name$i$suffix
     }
     return $names
-}
-
-# spice line folded at about 100 characters
-proc card {words} {
-    set lines {}
-    set line ""
-    foreach word $words {
-        if {$line ne "" && [string length "$line $word"] > 100} {
-            lappend lines $line
-            set line "+ $word"
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " $word"
-        }
-    }
-    lappend lines $line
-    return [join $lines \n]
 }
 
 proc header {channel} {
@@ -86,27 +69,12 @@ for {set column 0} {$column < $bits} {incr column} {
 append body ".ends weyline_column\n"
 write_file $out/weyline_column.sp $body
 
-# estimated wires: wordlines run a row, bitlines a column, and the
-# periphery controls run the width of the array
-set row_um [expr {$bits * $pitch_row_um}]
-set column_um [expr {$words * $pitch_column_um}]
+# estimated wires of the periphery controls
 set ports {}
 set lines {}
-for {set row 0} {$row < $words} {incr row} {
-    foreach line {rwl wwl} {
-        lappend ports ${line}_drive$row $line$row
-        lappend lines [wire $line$row ${line}_drive$row $line$row $row_um]
-    }
-}
-for {set column 0} {$column < $bits} {incr column} {
-    foreach line {wbl wblb rbl} {
-        lappend ports ${line}_drive$column $line$column
-        lappend lines [wire $line$column ${line}_drive$column $line$column $column_um]
-    }
-}
 foreach line {pc_n rd_en wd_en le_n} {
     lappend ports ${line}_drive ${line}_column
-    lappend lines [wire $line ${line}_drive ${line}_column $row_um]
+    lappend lines [wire $line ${line}_drive ${line}_column $array_width_um]
 }
 set body "[card [concat .subckt weyline_wires $ports vss]]\n"
 append body "[join $lines \n]\n.ends weyline_wires\n"
@@ -117,16 +85,10 @@ set ports [concat clk en we [bus addr 4] [bus din $bits] [bus dout $bits] vdd vs
 set body "[card [concat .subckt weyline $ports]]\n\n"
 append body "[card [concat xcontrol clk en_l we_l rep le_n_drive pc_n_drive wl_en rd_en_drive wd_en_drive vdd vss weyline_control]]\n"
 append body "[card [concat xdecoder [bus addr 4] en we le_n_drive wl_en rd_en_drive wd_en_drive en_l we_l \
-    [bus rwl_drive $words] [bus wwl_drive $words] rep vdd vss weyline_decoder]]\n"
+    [bus rwl $words] [bus wwl $words] rep vdd vss weyline_decoder]]\n"
 append body "[card [concat xcolumn [bus din $bits] le_n_column wd_en_column rd_en_column pc_n_column \
-    [bus wbl_drive $bits] [bus wblb_drive $bits] [bus rbl_drive $bits] [bus dout $bits] vdd vss weyline_column]]\n"
+    [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] [bus dout $bits] vdd vss weyline_column]]\n"
 set wire_nets {}
-for {set row 0} {$row < $words} {incr row} {
-    lappend wire_nets rwl_drive$row rwl$row wwl_drive$row wwl$row
-}
-for {set column 0} {$column < $bits} {incr column} {
-    lappend wire_nets wbl_drive$column wbl$column wblb_drive$column wblb$column rbl_drive$column rbl$column
-}
 foreach line {pc_n rd_en wd_en le_n} {
     lappend wire_nets ${line}_drive ${line}_column
 }

@@ -6,8 +6,9 @@ PRECHARGE = "weyline_precharge"
 SENSE = "weyline_sense"
 ROW_DRIVER = "weyline_row_driver"
 
-WIRE_UM = 64.0
-WIRE_FF_PER_UM = 0.12
+# wire capacitance of a read bitline and a read wordline in the extraction of the drawn array
+RBL_WIRE_FF = 12.25
+RWL_WIRE_FF_DRAWN = 20.3
 LEAKING_CELLS = 15
 
 # sweeps run as transients this slow, so that every time point is a DC solution
@@ -198,7 +199,7 @@ def read_deck(name, header, netlist, bitcell, supply, shift_rows, window=READ_WI
     """The cell under test reads a 1 against the keeper, 15 leaking cells and the wire."""
     lines = deck_start("weyline read discharge", header, netlist)
     model = bitcell.subcircuit.name
-    wire = WIRE_UM * WIRE_FF_PER_UM
+    wire = RBL_WIRE_FF
     lines += [f"vsupply vdd 0 {supply}",
               f"vprecharge pc_n 0 {supply}",
               "vkeeper keeper_gate 0 0",
@@ -233,9 +234,9 @@ RBL_BUDGET = 1.5e-9
 ROW_CELLS = 16
 # an inv_1 input and its 20 fF wire, as the benches load dout
 DOUT_LOAD_FF = 22.0
-# the estimated read wordline of netlist/weyline_wires.sp, with the row's cells at its far end
+# the drawn read wordline in two sections, with the row's cells at its far end
 RWL_WIRE_OHM = (36.0, 36.0)
-RWL_WIRE_FF = (2.4, 4.8, 2.4)
+RWL_WIRE_FF = (RWL_WIRE_FF_DRAWN / 4, RWL_WIRE_FF_DRAWN / 2, RWL_WIRE_FF_DRAWN / 4)
 TIMING_START = 0.2e-9
 TIMING_EDGE = 0.1e-9
 # rbl falls at 1.2 V/ns at 1.2 V, between a nominal cell at tt and a cell that just meets its budget

@@ -38,7 +38,7 @@ def test_budget_follows_the_read_path_delay(header, tmp_path):
         totals.append(row + sense)
         if supply == 1.2:
             # delays of this frozen case at tt and 25 C
-            assert row == pytest.approx(0.34e-9, rel=0.1)
+            assert row == pytest.approx(0.38e-9, rel=0.1)
             assert sense == pytest.approx(0.88e-9, rel=0.1)
             assert 0.55 < trip < 0.63
     assert budgets[1.0] == pytest.approx(benches.RBL_BUDGET * totals[1] / totals[0], rel=1e-3)
