@@ -8,8 +8,9 @@ checkerboard: a checkerboard and its inverse through all 16 words at 25 MHz
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
-* KLU solves the macro's matrix about three times faster than the default
-.option klu
+* KLU solves the macro's matrix about three times faster than the default,
+* and bypass skips the idle devices, a quarter of the load time
+.option klu bypass=1
 .tran 1n 2.64u
 
 .control

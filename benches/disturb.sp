@@ -14,9 +14,10 @@ disturb: stored nodes of the selected row during a read
 + v(xdut.xarray.xr15c12.qb) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c13.qb)
 + v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb) v(xdut.xarray.xr15c15.q)
 + v(xdut.xarray.xr15c15.qb)
-* KLU solves the macro's matrix about three times faster than the default
-.option klu
-.tran 1n 120n
+* KLU solves the macro's matrix about three times faster than the default,
+* and bypass skips the idle devices, a quarter of the load time
+.option klu bypass=1
+.tran 10p 120n 0 200p
 
 .control
 set num_threads=1

@@ -5,9 +5,10 @@ end_of_write: written wordline off before precharge and the latches reopen
 .include $ROOT/benches/stimulus/end_of_write.sp
 
 .save v(clk) v(vdd) v(xdut.wwl15) v(xdut.pc_n_drive) v(xdut.le_n_drive)
-* KLU solves the macro's matrix about three times faster than the default
-.option klu
-.tran 1n 200n
+* KLU solves the macro's matrix about three times faster than the default,
+* and bypass skips the idle devices, a quarter of the load time
+.option klu bypass=1
+.tran 10p 70n 0 25p
 
 .control
 set num_threads=1
@@ -16,11 +17,11 @@ meas tran supply find v(vdd) at=1n > /dev/null
 let wordline_off = 0.1 * supply
 let starts_to_fall = 0.9 * supply
 
-* writes of 0x5555 and 0xaaaa into row 15 in cycles 2 and 3, timed from
+* writes of 0x5555 and 0xaaaa into row 15 in cycles 1 and 2, timed from
 * the rising edge that ends each
 let pc_gap = 1
 let latch_gap = 1
-foreach cycle 2 3
+foreach cycle 1 2
   let rise = ($cycle + 1) * period
   let stop = rise + period / 2
   let wordline = -99

@@ -20,62 +20,66 @@ xcolumn din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din1
 + rbl15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
 + dout14 dout15 vdd vss weyline_column
 
-* every cell is first written to 1, the value whose read stack leaks
-* into its read bitline
-vwrite write_all 0 pwl(0 0 1n 0 1.2n {vdd} 6n {vdd} 6.2n 0)
-vwd_en wd_en_source 0 pwl(0 0 0.5n 0 0.7n {vdd} 7n {vdd} 7.2n 0)
+* rows 0 to 14 are written with one value and row 15 with another, last,
+* so that the write drivers are left holding the bitlines against the
+* data of fifteen rows
+.param stored=1 last=0
+vwrite_rows write_rows 0 pwl(0 0 1n 0 1.2n {vdd} 6n {vdd} 6.2n 0)
+vwrite_last write_last 0 pwl(0 0 9n 0 9.2n {vdd} 14n {vdd} 14.2n 0)
+vdata data 0 pwl(0 {vdd*stored} 7n {vdd*stored} 7.2n {vdd*last})
+vwd_en wd_en_source 0 pwl(0 0 0.5n 0 0.7n {vdd} 15n {vdd} 15.2n 0)
 rwd_en wd_en_source wd_en 500
 rrwl0 rwl0 vss 500
-rwwl0 wwl0 write_all 500
+rwwl0 wwl0 write_rows 500
 rrwl1 rwl1 vss 500
-rwwl1 wwl1 write_all 500
+rwwl1 wwl1 write_rows 500
 rrwl2 rwl2 vss 500
-rwwl2 wwl2 write_all 500
+rwwl2 wwl2 write_rows 500
 rrwl3 rwl3 vss 500
-rwwl3 wwl3 write_all 500
+rwwl3 wwl3 write_rows 500
 rrwl4 rwl4 vss 500
-rwwl4 wwl4 write_all 500
+rwwl4 wwl4 write_rows 500
 rrwl5 rwl5 vss 500
-rwwl5 wwl5 write_all 500
+rwwl5 wwl5 write_rows 500
 rrwl6 rwl6 vss 500
-rwwl6 wwl6 write_all 500
+rwwl6 wwl6 write_rows 500
 rrwl7 rwl7 vss 500
-rwwl7 wwl7 write_all 500
+rwwl7 wwl7 write_rows 500
 rrwl8 rwl8 vss 500
-rwwl8 wwl8 write_all 500
+rwwl8 wwl8 write_rows 500
 rrwl9 rwl9 vss 500
-rwwl9 wwl9 write_all 500
+rwwl9 wwl9 write_rows 500
 rrwl10 rwl10 vss 500
-rwwl10 wwl10 write_all 500
+rwwl10 wwl10 write_rows 500
 rrwl11 rwl11 vss 500
-rwwl11 wwl11 write_all 500
+rwwl11 wwl11 write_rows 500
 rrwl12 rwl12 vss 500
-rwwl12 wwl12 write_all 500
+rwwl12 wwl12 write_rows 500
 rrwl13 rwl13 vss 500
-rwwl13 wwl13 write_all 500
+rwwl13 wwl13 write_rows 500
 rrwl14 rwl14 vss 500
-rwwl14 wwl14 write_all 500
+rwwl14 wwl14 write_rows 500
 rrwl15 rwl15 vss 500
-rwwl15 wwl15 write_all 500
+rwwl15 wwl15 write_last 500
 rpc_n pc_n vss 500
 rrd_en rd_en vss 500
 rle_n le_n vss 500
-rdin0 din0 vdd 500
-rdin1 din1 vdd 500
-rdin2 din2 vdd 500
-rdin3 din3 vdd 500
-rdin4 din4 vdd 500
-rdin5 din5 vdd 500
-rdin6 din6 vdd 500
-rdin7 din7 vdd 500
-rdin8 din8 vdd 500
-rdin9 din9 vdd 500
-rdin10 din10 vdd 500
-rdin11 din11 vdd 500
-rdin12 din12 vdd 500
-rdin13 din13 vdd 500
-rdin14 din14 vdd 500
-rdin15 din15 vdd 500
+rdin0 din0 data 500
+rdin1 din1 data 500
+rdin2 din2 data 500
+rdin3 din3 data 500
+rdin4 din4 data 500
+rdin5 din5 data 500
+rdin6 din6 data 500
+rdin7 din7 data 500
+rdin8 din8 data 500
+rdin9 din9 data 500
+rdin10 din10 data 500
+rdin11 din11 data 500
+rdin12 din12 data 500
+rdin13 din13 data 500
+rdin14 din14 data 500
+rdin15 din15 data 500
 xload0 dout0 vss vss vload vload load0 sky130_fd_sc_hd__inv_1
 cwire0 dout0 vss 20f
 xload1 dout1 vss vss vload vload load1 sky130_fd_sc_hd__inv_1
@@ -110,22 +114,47 @@ xload15 dout15 vss vss vload vload load15 sky130_fd_sc_hd__inv_1
 cwire15 dout15 vss 20f
 
 .save v(vdd) i(vdd) v(xarray.xr0c0.q) v(xarray.xr15c15.q)
-* KLU solves the macro's matrix about three times faster than the default
-.option klu
-.tran 0.1n 50n
+* KLU solves the macro's matrix about three times faster than the default,
+* and bypass skips the idle devices, a quarter of the load time
+.option klu bypass=1
 
 .control
 set num_threads=1
-run
-meas tran array_current avg i(vdd) from=40n to=50n > /dev/null
-let stored = -99
-meas tran stored find v(xarray.xr15c15.q) at=50n > /dev/null
-meas tran supply find v(vdd) at=1n > /dev/null
-if stored < supply / 2
-  echo "error: the cells did not take the initial write"
-  quit 1
+
+* fifteen rows of 1 against bitlines left at 0, fifteen rows of 0 against
+* bitlines left at 1, and every cell 1 with the bitlines agreeing
+set worst = 0
+foreach case 0 1 2
+  if $case eq 0
+    set rows_value = 1
+    set last_value = 0
+  end
+  if $case eq 1
+    set rows_value = 0
+    set last_value = 1
+  end
+  if $case eq 2
+    set rows_value = 1
+    set last_value = 1
+  end
+  alterparam stored = $rows_value
+  alterparam last = $last_value
+  reset
+  tran 10p 60n 0 0.5n
+  let supply = v(vdd)[0]
+  let rows = v(xarray.xr0c0.q)[length(time) - 1]
+  let row15 = v(xarray.xr15c15.q)[length(time) - 1]
+  if (rows > supply / 2) ne ($rows_value > 0) or (row15 > supply / 2) ne ($last_value > 0)
+    echo "error: rows $rows_value and row 15 $last_value did not take"
+    quit 1
+  end
+  meas tran array_current avg i(vdd) from=50n to=60n > /dev/null
+  let current_ua = -1e6 * array_current
+  echo "rows $rows_value and row 15 $last_value: $&current_ua uA"
+  if current_ua > $worst
+    set worst = "$&current_ua"
+  end
 end
-let array_ua = -1e6 * array_current
-echo "array_ua = $&array_ua"
+echo "array_ua = $worst"
 .endc
 .end

@@ -6,9 +6,10 @@ read_access: far row, 1 after 0, 1 after 1 and 0 after 1
 
 .save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-* KLU solves the macro's matrix about three times faster than the default
-.option klu
-.tran 1n 180n
+* KLU solves the macro's matrix about three times faster than the default,
+* and bypass skips the idle devices, a quarter of the load time
+.option klu bypass=1
+.tran 10p 160n 0 100p
 
 .control
 set num_threads=1
@@ -16,17 +17,20 @@ run
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply / 2
 
-* cycles 5 (1 after 0), 6 (1 after 1) and 8 (0 after 1), all bits; the
-* access time runs from the clock pin's falling edge to the last crossing
-* of dout into its new value, and a read that is not valid when the clock
-* rises counts as the whole low phase
-compose cases values 5 6 8
+* reads in cycles 4 (1 after 0), 5 (1 after 1) and 7 (0 after 1); the
+* previous value comes from the reads of cycles 3, 4 and 5, and must hold
+* from the rising edge that starts the read cycle's precharge, or from the
+* write of cycle 6, up to the falling edge
+compose cases values 4 5 7
 compose levels values 1 1 0
-let window = period / 2
+compose previous values 0 1 1
+compose held_from values 4 5 6
 let access = 0
 let index = 0
 while index < 3
   let cycle = cases[index]
+  let level = levels[index]
+  let rise = held_from[index] * period
   let start = (cycle + 0.5) * period - 0.5e-9
   let stop = (cycle + 1) * period
   let edge = -99
@@ -37,25 +41,44 @@ while index < 3
   end
   let bit = 0
   while bit < 16
-    let delay = window
+    let old = -99
     let final = -99
+    if previous[index] > 0
+      meas tran old min v(dout$&bit) from=$&rise to=$&edge > /dev/null
+    else
+      meas tran old max v(dout$&bit) from=$&rise to=$&edge > /dev/null
+    end
     meas tran final find v(dout$&bit) at=$&stop > /dev/null
-    if final < -1
-      echo "error: no dout$&bit level at $&stop"
+    if old < -1 or final < -1
+      echo "error: no dout$&bit level in cycle $&cycle"
       quit 1
     end
-    if (final > half) eq (levels[index] > 0)
+
+    * a bit that does not hold its old value up to the edge was not timed,
+    * and one that is wrong at the rising edge never became valid; both
+    * count as a whole period
+    let delay = period
+    let was_old = (old gt half) eq (previous[index] gt 0)
+    let is_new = (final gt half) eq (level gt 0)
+    if was_old and is_new
       let crossing = -99
-      if levels[index] > 0
+      if level > 0
         meas tran crossing when v(dout$&bit)=$&half rise=last from=$&edge to=$&stop > /dev/null
       else
         meas tran crossing when v(dout$&bit)=$&half fall=last from=$&edge to=$&stop > /dev/null
       end
-      if crossing < -1
-        let delay = 0
-      else
+      if crossing > -1
         let delay = crossing - edge
+      else
+        if previous[index] eq level
+          let delay = 0
+        else
+          echo "error: dout$&bit changed in cycle $&cycle with no crossing found"
+          quit 1
+        end
       end
+    else
+      echo "dout$&bit in cycle $&cycle: old value held $&was_old, new value reached $&is_new"
     end
     if delay > access
       let access = delay

@@ -2,6 +2,7 @@
 # usage, from the project root: tclsh benches/stimulus.tcl [folder]
 
 set out [expr {$argc > 0 ? [lindex $argv 0] : "benches/stimulus"}]
+source [file join [file dirname [info script]] .. netlist card.tcl]
 set bits 16
 set edge 0.2e-9
 set source_ohm 500
@@ -138,7 +139,7 @@ for {set i 0} {$i < 16} {incr i} {
 stimulus checkerboard 40e-9 20.5e-9 $cycles
 
 # read_access: 1 after 0, 1 after 1 and 0 after 1 in the far row
-stimulus read_access 20e-9 10.5e-9 [list [idle] [idle] \
+stimulus read_access 20e-9 10.5e-9 [list [idle] \
     [write 15 0xffff] [write 14 0] [read 14 0] \
     [read 15 0xffff] [read 15 0xffff] [write 15 0] [read 15 0]]
 
@@ -147,8 +148,7 @@ stimulus disturb 20e-9 10.5e-9 [list [idle] [idle] \
     [write 15 0x5555] [write 14 0xaaaa] [read 15 0x5555] [read 14 0xaaaa]]
 
 # end_of_write: both data directions into one row
-stimulus end_of_write 40e-9 20.5e-9 [list [idle] [idle] \
-    [write 15 0x5555] [write 15 0xaaaa] [read 15 0xaaaa]]
+stimulus end_of_write 20e-9 10.5e-9 [list [idle] [write 15 0x5555] [write 15 0xaaaa]]
 
 # input_hold: each cycle's inputs change 0.2 ns after the falling edge
 # before it, so a latch that captures late stores or reads the next cycle
@@ -158,3 +158,33 @@ set y 0xf0f0
 stimulus input_hold 40e-9 0.2e-9 [list [idle] [idle] \
     [write 10 $x] [write 5 $a] [list 1 0 10 [invert $a] $x] [read 5 $a] \
     [write 10 $y] [read 5 $a] [read 10 $y] [idle 1 5 0] [read 5 $a]]
+
+# write_after_idle: every row holds its word and both write bitlines sit
+# high, as after a long idle, when the far row is written; then every row
+# is read back
+set cycles [list [idle] [write 15 [invert $word(15)]]]
+for {set i 0} {$i < 15} {incr i} {
+    lappend cycles [read $i $word($i)]
+}
+lappend cycles [read 15 [invert $word(15)]]
+stimulus write_after_idle 20e-9 10.5e-9 $cycles
+
+set channel [open $out/write_after_idle.sp a]
+puts $channel "* stored words and write bitlines at the start"
+for {set row 0} {$row < 16} {incr row} {
+    set levels {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set value [expr {($word($row) >> $bit) & 1}]
+        lappend levels "v(xdut.xarray.xr${row}c${bit}.q)=[level $value]" \
+            "v(xdut.xarray.xr${row}c${bit}.qb)=[level [expr {!$value}]]"
+    }
+    puts $channel [card [concat .ic $levels]]
+}
+set levels {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    foreach line {wbl wblb} {
+        lappend levels "v(xdut.$line$bit)={vdd}"
+    }
+}
+puts $channel [card [concat .ic $levels]]
+close $channel

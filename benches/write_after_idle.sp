@@ -1,0 +1,32 @@
+write_after_idle: far row written with both write bitlines high, every row read back
+.include $ROOT/netlist/weyline_levels.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/stimulus/write_after_idle.sp
+
+.save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
++ v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
++ v(xdut.wbl0) v(xdut.wblb0)
+* KLU solves the macro's matrix about three times faster than the default,
+* and bypass skips the idle devices, a quarter of the load time
+.option klu bypass=1
+.tran 10p 360n 0 0.5n
+
+.control
+set num_threads=1
+run
+.include $ROOT/benches/count_bits.inc
+
+* the far row's write must start from both write bitlines high
+meas tran wbl_start find v(xdut.wbl0) at=25n > /dev/null
+meas tran wblb_start find v(xdut.wblb0) at=25n > /dev/null
+if wbl_start < 0.9 * supply or wblb_start < 0.9 * supply
+  echo "error: the write bitlines were not both high before the first write"
+  quit 1
+end
+echo "bits_correct = $&bits_correct"
+echo "bits_checked = $&bits_checked"
+.endc
+.end
