@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/weyline.toml
+ARRAY_CONFIG := signoff/weyline_array.toml
 
 # a macro run holds about 3 GB, so at most six run at once
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
@@ -40,8 +41,10 @@ layout-png: layout
 	$${PYTHON_EXE:-python3} layout/picture.py build/layout/weyline_array.gds \
 		doc/weyline_array.png doc/weyline_bitcell_layout.png
 
-test: cells netlists
+# the array's own configuration first, then the macro's
+test: cells netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run $(ARRAY_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:

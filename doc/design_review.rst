@@ -104,15 +104,17 @@ Minor findings
      - Two read bitlines side by side dip a quiet victim by more than
        100 mV at 1.2 V in a checkerboard read.
      - minor
-     - The layout keeps a write bitline or a supply between read
-       bitlines.
-     - Open: the array is not drawn yet.
+     - The drawn array runs a vss line between every two read bitlines,
+       and mirrored columns never put two read bitlines together.
+     - ``checkerboard`` at every corner on the extracted array, whose
+       neighbouring columns switch.
    * - 11
      - A read buffer ten times too long could stall a run instead of
        failing it, so the planted fault would not be caught.
      - minor
-     - The planted fault is the RWL driver at a tenth of its width.
-     - Open: the planted faults are not built yet.
+     - The planted read-path fault moved out of the cell, first to the RWL
+       driver and then to the keeper limiter (item 21).
+     - The ``keeper_limiter_short`` fault on ``keeper_ratio``.
    * - 12
      - No kit Liberty reaches 1.2 V for the self-test sequencer.
      - minor
@@ -120,8 +122,8 @@ Minor findings
        datasheet says the 1.2 V interface is judged in simulation alone.
      - Open: the sequencer is not built yet.
 
-Second review
--------------
+Second review of the plan
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +134,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - 13
+   * - S1
      - With addr[2] wired to the decoder input of addr[3], eight rows are
        never used, yet a checkerboard (two words chosen by addr[0]) and a
        write-then-read of one address still read right.
@@ -140,4 +142,5 @@ Second review
      - ``rw50`` writes word i and then reads word i + 1, twice round, with
        sixteen distinct words of equal weight, and counts only the second
        round.
-     - ``rw50`` (row ``function_tt``).
+     - ``rw50`` (row ``function_tt``), and the planted fault
+       ``address_alias``, which it catches.
