@@ -6,9 +6,11 @@ end_of_write: written wordline off before precharge and the latches reopen
 
 .save v(clk) v(vdd) v(xdut.wwl15) v(xdut.pc_n_drive) v(xdut.le_n_drive)
 * KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time
-.option klu bypass=1
-.tran 10p 70n 0 25p
+* and bypass skips the idle devices, a quarter of the load time; the gaps
+* are a quarter of a nanosecond, so reltol is ten times tighter, which
+* settles them at a far coarser step bound than the default would need
+.option klu bypass=1 reltol=1e-4
+.tran 10p 70n 0 400p
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ input_hold: every input changes 0.2 ns after the falling clock edge
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time
 .option klu bypass=1
-.tran 1n 440n
+.tran 10p 400n 0 2n
 
 .control
 set num_threads=1

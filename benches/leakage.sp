@@ -113,10 +113,10 @@ cwire14 dout14 vss 20f
 xload15 dout15 vss vss vload vload load15 sky130_fd_sc_hd__inv_1
 cwire15 dout15 vss 20f
 
-.save v(vdd) i(vdd) v(xarray.xr0c0.q) v(xarray.xr15c15.q)
-* KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time
-.option klu bypass=1
+.save v(vdd) i(vdd) v(xarray.xr0c0_q) v(xarray.xr15c15_q)
+* KLU solves the matrix about three times faster than the default; bypass
+* is left off, because it moved this figure by 3% with the step bound
+.option klu
 
 .control
 set num_threads=1
@@ -142,8 +142,8 @@ foreach case 0 1 2
   reset
   tran 10p 60n 0 0.5n
   let supply = v(vdd)[0]
-  let rows = v(xarray.xr0c0.q)[length(time) - 1]
-  let row15 = v(xarray.xr15c15.q)[length(time) - 1]
+  let rows = v(xarray.xr0c0_q)[length(time) - 1]
+  let row15 = v(xarray.xr15c15_q)[length(time) - 1]
   if (rows > supply / 2) ne ($rows_value > 0) or (row15 > supply / 2) ne ($last_value > 0)
     echo "error: rows $rows_value and row 15 $last_value did not take"
     quit 1

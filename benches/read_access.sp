@@ -9,7 +9,7 @@ read_access: far row, 1 after 0, 1 after 1 and 0 after 1
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time
 .option klu bypass=1
-.tran 10p 160n 0 100p
+.tran 10p 120n 0 100p
 
 .control
 set num_threads=1
@@ -17,14 +17,14 @@ run
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply / 2
 
-* reads in cycles 4 (1 after 0), 5 (1 after 1) and 7 (0 after 1); the
-* previous value comes from the reads of cycles 3, 4 and 5, and must hold
+* reads in cycles 2 (1 after 0), 3 (1 after 1) and 5 (0 after 1); the
+* previous value comes from the reads of cycles 1, 2 and 3, and must hold
 * from the rising edge that starts the read cycle's precharge, or from the
-* write of cycle 6, up to the falling edge
-compose cases values 4 5 7
+* write of cycle 4, up to the falling edge
+compose cases values 2 3 5
 compose levels values 1 1 0
 compose previous values 0 1 1
-compose held_from values 4 5 6
+compose held_from values 2 3 4
 let access = 0
 let index = 0
 while index < 3

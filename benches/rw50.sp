@@ -11,15 +11,15 @@ rw50: alternate writes and reads of all 16 words at 50 MHz
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time
 .option klu bypass=1
-.tran 1n 1.32u
+.tran 10p 980n 0 2n
 
 .control
 set num_threads=1
 run
 .include $ROOT/benches/count_bits.inc
 
-* supply current over the checked second round, 32 cycles from 680 ns
-meas tran supply_current avg i(vdd) from=680n to=1320n > /dev/null
+* supply current over the checked round, 32 cycles from 340 ns
+meas tran supply_current avg i(vdd) from=340n to=980n > /dev/null
 let idd_ma = -1000 * supply_current
 echo "bits_correct = $&bits_correct"
 echo "bits_checked = $&bits_checked"

@@ -105,27 +105,47 @@ proc stimulus {name period launch cycles} {
     close $channel
 }
 
+# stored words at the start, appended to a stimulus as .ic lines on the
+# nodes of the array's flat extraction, where q of cell xr0c0 is xr0c0_q;
+# words is a list of {row word}. Each .ic node costs the operating point
+# about 0.1 s in the macro, so only q is set and the cell sets qb.
+proc stored {name words} {
+    global out bits
+    set channel [open $out/$name.sp a]
+    puts $channel "* stored words at the start"
+    foreach entry $words {
+        lassign $entry row word
+        set levels {}
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set value [expr {($word >> $bit) & 1}]
+            lappend levels "v(xdut.xarray.xr${row}c${bit}_q)=[level $value]"
+        }
+        puts $channel [card [concat .ic $levels]]
+    }
+    close $channel
+}
+
 # sixteen distinct words of equal weight
 for {set i 0} {$i < 16} {incr i} {
     set word($i) [rotate 0x00ff $i]
 }
 
-# rw50: write word i, then read word i + 1, twice round; only the second
-# round is checked, so an address that reaches the wrong row reads the
-# wrong word
-set cycles [list [idle] [idle]]
-foreach pass {0 1} {
-    for {set i 0} {$i < 16} {incr i} {
-        set next [expr {($i + 1) % 16}]
-        lappend cycles [write $i $word($i)]
-        lappend cycles [read $next [expr {$pass ? $word($next) : ""}]]
-    }
+# rw50: every word written, then write word i and read word i + 1 all
+# round; only that round is checked, so an address that reaches the wrong
+# row reads the wrong word
+set cycles [list [idle]]
+for {set i 0} {$i < 16} {incr i} {
+    lappend cycles [write $i $word($i)]
+}
+for {set i 0} {$i < 16} {incr i} {
+    set next [expr {($i + 1) % 16}]
+    lappend cycles [write $i $word($i)] [read $next $word($next)]
 }
 stimulus rw50 20e-9 10.5e-9 $cycles
 
 # checkerboard: write it, read each word right after a write of another,
 # and read the inverse back
-set cycles [list [idle] [idle]]
+set cycles [list [idle]]
 for {set i 0} {$i < 16} {incr i} {
     set board($i) [expr {$i % 2 ? 0xaaaa : 0x5555}]
     lappend cycles [write $i $board($i)]
@@ -138,24 +158,26 @@ for {set i 0} {$i < 16} {incr i} {
 }
 stimulus checkerboard 40e-9 20.5e-9 $cycles
 
-# read_access: 1 after 0, 1 after 1 and 0 after 1 in the far row
+# read_access: the far row holds ones and row 14 zeros from the start;
+# then a 1 after 0, a 1 after 1 and, after a write, a 0 after 1 in the far
+# row
 stimulus read_access 20e-9 10.5e-9 [list [idle] \
-    [write 15 0xffff] [write 14 0] [read 14 0] \
-    [read 15 0xffff] [read 15 0xffff] [write 15 0] [read 15 0]]
+    [read 14 0] [read 15 0xffff] [read 15 0xffff] [write 15 0] [read 15 0]]
+stored read_access [list [list 15 0xffff] [list 14 0]]
 
 # disturb: a read of a row that holds both values
-stimulus disturb 20e-9 10.5e-9 [list [idle] [idle] \
+stimulus disturb 20e-9 10.5e-9 [list [idle] \
     [write 15 0x5555] [write 14 0xaaaa] [read 15 0x5555] [read 14 0xaaaa]]
 
 # end_of_write: both data directions into one row
-stimulus end_of_write 20e-9 10.5e-9 [list [idle] [write 15 0x5555] [write 15 0xaaaa]]
+stimulus end_of_write 20e-9 10.5e-9 [list [idle] [write 15 0x5555] [write 15 0xaaaa] [idle]]
 
 # input_hold: each cycle's inputs change 0.2 ns after the falling edge
 # before it, so a latch that captures late stores or reads the next cycle
 set x 0x0f0f
 set a 0x3c3c
 set y 0xf0f0
-stimulus input_hold 40e-9 0.2e-9 [list [idle] [idle] \
+stimulus input_hold 40e-9 0.2e-9 [list [idle] \
     [write 10 $x] [write 5 $a] [list 1 0 10 [invert $a] $x] [read 5 $a] \
     [write 10 $y] [read 5 $a] [read 10 $y] [idle 1 5 0] [read 5 $a]]
 
@@ -169,22 +191,18 @@ for {set i 0} {$i < 15} {incr i} {
 lappend cycles [read 15 [invert $word(15)]]
 stimulus write_after_idle 20e-9 10.5e-9 $cycles
 
-set channel [open $out/write_after_idle.sp a]
-puts $channel "* stored words and write bitlines at the start"
+set words {}
 for {set row 0} {$row < 16} {incr row} {
-    set levels {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set value [expr {($word($row) >> $bit) & 1}]
-        lappend levels "v(xdut.xarray.xr${row}c${bit}.q)=[level $value]" \
-            "v(xdut.xarray.xr${row}c${bit}.qb)=[level [expr {!$value}]]"
-    }
-    puts $channel [card [concat .ic $levels]]
+    lappend words [list $row $word($row)]
 }
+stored write_after_idle $words
 set levels {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     foreach line {wbl wblb} {
         lappend levels "v(xdut.$line$bit)={vdd}"
     }
 }
+set channel [open $out/write_after_idle.sp a]
+puts $channel "* both write bitlines high at the start"
 puts $channel [card [concat .ic $levels]]
 close $channel

@@ -12,7 +12,7 @@ write_after_idle: far row written with both write bitlines high, every row read 
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time
 .option klu bypass=1
-.tran 10p 360n 0 0.5n
+.tran 10p 360n 0 2n
 
 .control
 set num_threads=1
