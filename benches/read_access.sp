@@ -9,7 +9,7 @@ read_access: far row, 1 after 0, 1 after 1 and 0 after 1
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time
 .option klu bypass=1
-.tran 10p 120n 0 100p
+.tran 10p 120n 0 150p
 
 .control
 set num_threads=1

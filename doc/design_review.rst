@@ -144,3 +144,151 @@ Second review of the plan
        round.
      - ``rw50`` (row ``function_tt``), and the planted fault
        ``address_alias``, which it catches.
+
+Review of the first cut
+-----------------------
+
+The first cut was read with its own runs (circuits, benches and sampler),
+and the parts still to build were read against the plan. Figures below
+come from ``signoff sim`` runs of single benches at the corner named, on
+the extracted array unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Every transient macro deck ran with its step free to grow to 1 ns.
+       The disturb window held 73 time points, and RWL rang by about
+       90 mV at ss, 0 C after falling.
+     - serious
+     - Every transient deck bounds its step, each bound halved once to
+       show that no judged figure moves by more than 2%.
+     - The halving runs listed in the design failures, one a bench.
+   * - 14
+     - ``read_access`` counted a bit that already held its new value at
+       the falling edge as 0 ns, never checked the read of row 14, and
+       never showed dout holding through the write before the 0 after 1.
+     - serious
+     - Each timed bit must hold its old value from the rising edge that
+       starts its cycle (for the 0 after 1, from the write before it) up
+       to the falling edge, or it counts as a whole period. Only the 1
+       after 1 may have no crossing.
+     - ``read_access`` (rows ``read_access`` and ``read_access_cold``).
+   * - 15
+     - ``keeper_ratio`` split 5 sigma equally over the read pair,
+       ``keeper_hold`` kept every RWL low although a clock stopped low
+       leaves one row selected, and ``leakage`` stored 1 everywhere with
+       the write bitlines agreeing.
+     - serious
+     - ``keeper`` takes the worst of the eight factorial read directions
+       (at fs the split point gives 27.03 and all on the read select
+       27.09), and its hold runs add the selected cell storing 0 with its
+       read select on. ``leakage`` writes fifteen rows with one value and
+       the last row with the other, both ways round, and takes the worst
+       of these and the uniform pattern. Fifteen rows of 0 against
+       bitlines left at 1 leak most (0.976 uA at ff, against 0.829 uA
+       for ones everywhere).
+     - ``keeper`` (rows ``keeper_ratio`` and ``keeper_hold``) and
+       ``leakage`` (row ``leakage``).
+   * - 16
+     - The slow read is slower cold, and ``disturb`` ran only hot.
+     - serious
+     - Project rows ``read_access_cold`` (ss, 1.2 V, 0 C, 10 mismatch
+       samples) and ``read_disturb_cold`` (ff, 1.8 V, 0 C), to the
+       specification's limits.
+     - ``read_access`` and ``disturb``.
+   * - 17
+     - Between writes the low write bitline floats, and after a long idle
+       at ff and 70 C both can sit high when the next write starts.
+     - serious
+     - Bench ``write_after_idle`` starts with every row holding its own
+       word and both write bitlines high, writes the far row first and
+       reads every row back. The driver passed as it was and was not
+       changed.
+     - Row ``write_after_idle`` at ff and fs.
+   * - 18
+     - Seven changes to the sampler's figure path and read mode (a common
+       15 mV shift, 2.5 sigma, the best point taken as the worst, the hold
+       figure scaled by 100, a swapped read-margin sign, the leaking cells
+       deleted, a read buffer listed twice) left every test passing.
+     - serious
+     - Tests from the 728 points to the printed figures with a fake mode
+       of unequal sigmas, the worst placed first and last, and an
+       ngspice test of the read deck against a fall time worked out by
+       hand. Each change was applied to a copy of the package and was
+       caught.
+     - ``tests/yield``.
+   * - 19
+     - Factorial Vmin used the fixed 1.2 V read budget at every supply,
+       and stopped with no figure when every margin stayed positive.
+     - serious
+     - Each mode's Vmin is printed, the read budget follows the delay of
+       the macro's row driver and sense stage at each supply, a mode still
+       positive at the lowest supply gives that supply as a bound, and a
+       point that writes with both bitlines high takes the supply as its
+       margin.
+     - ``vmin`` at tt (stretch row ``vmin``) and the sampler's tests.
+   * - 20
+     - The CI budget did not add up once the parts still to come were
+       counted, and the main fault aimed at the 10-sample read access
+       row.
+     - serious
+     - Faults aim at rows of one run, the checkerboard and read access
+       were timed on the extracted array first, and CI prints every
+       run's time and the total.
+     - CI's run times, and the cost notes in the design failures.
+   * - 21
+     - An RWL driver ten times weaker still reads in 6 to 7 ns, so a
+       fault there would not be caught.
+     - serious
+     - The planted read-path fault is the keeper limiter typed 0.15 um
+       for 1.5 um. It takes ``keeper_ratio`` at fs from 27.0 to 8.36.
+     - Fault ``keeper_limiter_short`` on row ``keeper_ratio``.
+   * - 22
+     - Once the array is drawn, a slip in the bit cell's schematic is not
+       simulated by any bench.
+     - serious
+     - Circuit slips sit in the periphery, and the layout slip is judged
+       by LVS.
+     - Faults ``address_alias``, ``keeper_limiter_short`` and
+       ``array_cross_coupled_break``.
+   * - 23
+     - No bench runs the sequencer's gates below the kit's lowest
+       Liberty voltage, yet the plan claimed it judged at 1.2 V.
+     - serious
+     - The datasheet will say plainly that the sequencer at 1.2 V is not
+       judged.
+     - Open: the sequencer and the datasheet are not built yet.
+   * - 24
+     - dout can swing to the other rail when a 1 is read after a 1.
+     - minor
+     - The datasheet will give the output hold time and the window in
+       which dout may change.
+     - ``read_access`` times the 1 after 1. Open: the datasheet is not
+       built yet.
+   * - 25
+     - The layout fault cannot be judged in a configuration of kind
+       models, which has no LVS.
+     - minor
+     - The fault is an entry of the array's own configuration.
+     - Fault ``array_cross_coupled_break``, caught by ``lvs``.
+   * - 26
+     - The sequencer's bench has no corner, so it cannot take the model's
+       parameters from another bench.
+     - minor
+     - It will rerun the model's block simulations at tt in its own
+       folder.
+     - Open: the sequencer is not built yet.
+   * - 27
+     - The first lines of the address alias patch misstated which
+       addresses share rows.
+     - minor
+     - Corrected: addresses 4 to 7 share rows 12 to 15 with addresses 12
+       to 15, and 8 to 11 share rows 0 to 3 with addresses 0 to 3.
+     - Fault ``address_alias``.

@@ -111,3 +111,119 @@ and had not settled by the end of the run. A read after each write
 charges that node as normal use does, so the ``array_leakage`` deck reads
 every row after writing the pattern. The effect is 25 times under the
 specification's leakage limit even when it is left in.
+
+Transient figures taken with an unbounded time step
+---------------------------------------------------
+
+The first cut ran every macro deck as ``.tran 1n stop``, so the step could
+grow to 1 ns, and the disturb window of 12 ns held 73 time points. Every
+transient deck now bounds its step, and each bound was halved once to
+show that no judged figure moves by more than 2%. The runs below are
+``signoff sim`` runs of copies of each deck with only the bound changed,
+at the corner named, with ``--samples 0``. The macro runs hold the
+extracted array unless marked schematic. Where a stimulus was shortened
+afterwards (one idle cycle instead of two, and the rw50 round of reads
+before the checked one dropped), the row says which stimulus was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 10 18 10 18
+
+   * - Bench
+     - Corner
+     - Bound
+     - Figure
+     - Half bound
+     - Figure
+   * - read_access
+     - ss, 1.2 V, 70 C
+     - 150 ps
+     - access_ns 3.666
+     - 75 ps
+     - 3.632
+   * - read_access (schematic, first-cut stimulus)
+     - ss, 1.2 V, 70 C
+     - 1 ns
+     - access_ns 3.546
+     - 0.5 ns
+     - 3.546, and 3.456 at 25 ps
+   * - disturb
+     - ff
+     - 200 ps
+     - node_shift_mv 34.14
+     - 100 ps
+     - 34.63
+   * - end_of_write
+     - ff
+     - 400 ps
+     - pc_gap_ns 0.2665, latch_gap_ns 0.2821
+     - 200 ps
+     - 0.2664, 0.2819
+   * - rw50
+     - tt
+     - 2 ns
+     - bits_correct 256, idd_ma 0.10758
+     - 1 ns
+     - 256, 0.10751
+   * - checkerboard (two idle cycles)
+     - ss
+     - 2 ns
+     - bits_correct 512
+     - 1 ns
+     - 512
+   * - input_hold (two idle cycles)
+     - ss
+     - 2 ns
+     - bits_correct 80
+     - 1 ns
+     - 80
+   * - write_after_idle
+     - ss
+     - 2 ns
+     - bits_correct 256
+     - 1 ns
+     - 256
+   * - leakage
+     - ff
+     - 0.5 ns
+     - array_ua 0.9763
+     - 0.25 ns
+     - 0.9764
+   * - keeper (hold transients)
+     - ff, 70 C
+     - 1 ns
+     - keeper_hold_mv 903.65
+     - 0.5 ns
+     - 903.65
+   * - array_leakage (own configuration)
+     - ff
+     - 0.2 ns
+     - array_ua 0.005332
+     - 0.1 ns
+     - 0.005332
+   * - factorial, read deck
+     - fs, 70 C
+     - 10 ps
+     - read_margin_ns 0.9803
+     - 5 ps
+     - 0.9802
+
+The end_of_write gaps are a quarter of a nanosecond, and with the default
+tolerances they still moved by 4 to 7% between bounds of 50 and 25 ps, so
+the deck would have needed a 25 ps bound over its whole run. With reltol ten
+times tighter, the gaps settle at a 400 ps bound and the run takes half
+as long. The hold and write curves of the factorial bench are
+quasi-static ramps whose step is the sweep resolution itself (0.25 mV in
+the fine windows), checked against a ``.dc`` sweep as described above.
+
+Device bypass moved the leakage figure with the step
+----------------------------------------------------
+
+The macro decks set ngspice's device bypass, which skips the evaluation
+of devices whose terminal voltages have not moved and saves a quarter of
+the load time. In the leakage deck it made the figure depend on the step
+bound (0.9477, 0.9713 and 0.9833 uA at 0.5, 0.25 and 0.125 ns at ff),
+because the nanoampere currents it measures lie below what bypass
+notices. The leakage deck runs without bypass, and then settles within
+0.02% (0.9763 and 0.9764 uA). Bypass stays on in the timing and function
+decks, where it moved the end_of_write gaps by less than 0.1 ps.

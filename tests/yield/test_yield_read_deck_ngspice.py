@@ -6,6 +6,7 @@ import pytest
 
 from weyline_yield import benches, cell, netlist, spice
 from weyline_yield.modes import Read, Setup
+from waves import crossing
 
 # this file runs ngspice for about two seconds
 
@@ -46,16 +47,6 @@ def test_each_read_device_is_shifted_once():
     assert alters == ["alter @m.xcell.xm7.msky130_fd_pr__nfet_01v8[delvto] = base_xcell_0 + 1.000000e-02",
                       "alter @m.xcell.xm8.msky130_fd_pr__nfet_01v8[delvto] = base_xcell_1 + -2.000000e-02"]
     assert [device.name for device in bitcell().read()] == ["xm7", "xm8"]
-
-
-def crossing(time, signal, level):
-    """Time of the first sample at or past level, interpolated back to the sample before it."""
-    rising = signal[0] < level
-    for index in range(1, len(time)):
-        if (signal[index] >= level) if rising else (signal[index] <= level):
-            fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
-            return time[index - 1] + fraction * (time[index] - time[index - 1])
-    raise AssertionError(f"signal never reaches {level} V")
 
 
 def test_read_margin_against_a_fall_found_by_hand(header, tmp_path):

@@ -5,20 +5,12 @@ import pytest
 
 from weyline_yield import benches, cell, netlist, spice, timing
 from weyline_yield.modes import Read, Setup
+from waves import crossing
 
 # this file runs ngspice for about ten seconds
 
 CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "yield")
 NETLIST = os.path.join(CASES, "read_path_cells.spice")
-
-
-def crossing(time, signal, level):
-    rising = signal[0] < level
-    for index in range(1, len(time)):
-        if (signal[index] >= level) if rising else (signal[index] <= level):
-            fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
-            return time[index - 1] + fraction * (time[index] - time[index - 1])
-    raise AssertionError(f"signal never reaches {level} V")
 
 
 def test_budget_follows_the_read_path_delay(header, tmp_path):

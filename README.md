@@ -50,28 +50,61 @@ en, we, addr and din are captured at the falling clock edge. A 1 read
 after a 1 drives dout low for a moment before the read bitline falls,
 because the output latch opens first.
 
+## Array layout
+
+The 16 x 16 array is drawn by a Magic Tcl script (`layout/weyline_array.tcl`)
+under the kit's ordinary logic design rules. A cell is 4.66 um by 3.535 um
+(16.5 um2). Odd columns are mirrored sideways and odd rows upside down, so
+neighbours share their vss contacts, rails, taps and n-well, and every row
+has its own n-tap and p-tap row. The two halves of the 6T core are the same
+shape moved sideways. The bitlines run vertically in metal2 in the order
+vss, wbl, wblb, rbl, vss, so a vss line lies between any two read
+bitlines, and the wordlines and rails run horizontally in metal1.
+
+| Figure | Value |
+|---|---|
+| array outline | 76.06 um x 57.33 um |
+| array area (weyline_array.area_um2) | 4360.5 um2 |
+| area per bit | 17.0 um2 |
+| extracted wiring capacitance (weyline_array.wiring_fF) | 1585 fF |
+| wire capacitance of one WWL, RWL and RBL | 28.8 fF, 20.3 fF, 12.3 fF |
+
+![The drawn array](doc/weyline_array.png)
+
+The array passes the kit's KLayout DRC deck and Magic's full rules with no
+error, and matches its schematic in LVS (2048 devices), in `signoff run
+signoff/weyline_array.toml`. Its own row, array_leakage (every wordline
+low, every bitline at vdd, ones and zeros stored), is 0.0030, 0.0019 and
+0.0053 uA at tt, ss and ff, against a limit of 2 uA, from the extracted
+array in that run. The pictures in doc/ are drawn from the built GDS by
+`layout/picture.py` (`make layout-png`).
+
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, on the schematic netlists with estimated wire
-loads. Nothing is drawn or extracted yet, so the rows that the
-specification judges on an extracted column are judged here on the
-schematic, and the real-number model does not exist yet. Corners are tt
-(1.8 V, 25 C), ss (1.2 V, 0 C), ff (1.8 V, 70 C), sf (1.2 V, 0 C) and fs
+signoff/weyline.toml`. Each macro bench (checkerboard, rw50, read_access,
+disturb, end_of_write, input_hold, write_after_idle) and the leakage bench
+simulate the extracted array (Magic, capacitance only) inside schematic
+periphery with estimated wire loads on its control lines. The keeper and
+the factorial sampler are cell-level benches of the schematic. signoff
+labels every row of this configuration "met on the schematic", because
+the configuration is of kind models, but its `netlists/weyline_array.spice`
+is the extraction. The real-number model does not exist yet. Corners are
+tt (1.8 V, 25 C), ss (1.2 V, 0 C), ff (1.8 V, 70 C), sf (1.2 V, 0 C) and fs
 (1.2 V, 70 C); a row's own supply or temperature overrides them where
 shown.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| function_tt: bits right, alternating writes and reads at 50 MHz | at least 256 | 256 | tt | rw50 | schematic |
-| checkerboard: bits right, checkerboard and inverse at 25 MHz | at least 512 | 512 | every corner | checkerboard | schematic |
-| read_access | at most 8 ns | 3.74 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | schematic |
-| read_disturb: stored-node move during a read | at most 50 mV | 35.2 mV | ff | disturb | schematic |
+| function_tt: bits right, writes and reads of all 16 words at 50 MHz | at least 256 | 256 | tt | rw50 | extracted array |
+| checkerboard: bits right, checkerboard and inverse at 25 MHz | at least 512 | 512 | every corner | checkerboard | extracted array |
+| read_access | at most 8 ns | 3.76 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | extracted array |
+| read_disturb: stored-node move during a read | at most 50 mV | 34.1 mV | ff | disturb | extracted array |
 | hold_margin at 5 sigma | at least 200 mV | 337.9 mV | sf, 1.2 V, 0 C | factorial | schematic |
 | write_margin at 5 sigma | at least 100 mV | 310.2 mV | fs, 1.2 V, 0 C | factorial | schematic |
-| leakage: array and bitline periphery | at most 2 uA | 0.83 uA | ff | leakage | schematic |
-| supply_current at 50 MHz | at most 0.5 mA | 0.101 mA | tt | rw50 | schematic |
-| vmin (stretch): supply for 99% yield of 4 kbit | at most 1.0 V | 0.893 V | tt | vmin | schematic |
+| leakage: array and bitline periphery | at most 2 uA | 0.976 uA | ff | leakage | extracted array |
+| supply_current at 50 MHz | at most 0.5 mA | 0.108 mA | tt | rw50 | extracted array |
+| vmin (stretch): supply for 99% yield of 4 kbit | at most 1.0 V | 0.8 V, a bound | tt | vmin | schematic |
 | model_agreement | at most 15% | not built | tt | | model |
 | March self-test rows | | not built | | | |
 
@@ -79,36 +112,57 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.26 ns | ff | end_of_write |
-| end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.28 ns | ff | end_of_write |
+| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.267 ns | ff | end_of_write |
+| end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.282 ns | ff | end_of_write |
+| end_of_write_precharge_mismatch | at least 0 ns | 0.239 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_latch_mismatch | at least 0 ns | 0.255 ns | ff, worst of 10 samples | end_of_write |
+| write_after_idle: every row right after the far row is written from both write bitlines high | at least 256 | 256 | ff and fs | write_after_idle |
+| read_access_cold | at most 8 ns | 4.64 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
+| read_disturb_cold | at most 50 mV | 31.5 mV | ff, 1.8 V, 0 C | disturb |
 | input_hold: bits right with inputs changing 0.2 ns after the falling edge | at least 80 | 80 | ss and ff | input_hold |
-| keeper_ratio: 5-sigma read current over keeper current | at least 10 | 27.0 | fs | keeper |
-| keeper_hold: RBL above the trip point, clock stopped, 16 cells leaking | at least 0 mV | 685 mV | sf, 70 C | keeper |
-| read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 1.02 ns | ss, 1.2 V, 70 C | factorial |
+| keeper_ratio: worst 5-sigma read current over keeper current | at least 10 | 27.0 | fs | keeper |
+| keeper_hold: RBL above the trip point, clock stopped, selected cell storing 0 | at least 0 mV | 685 mV | sf, 70 C | keeper |
+| read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 0.93 ns | ss, 1.2 V, 70 C | factorial |
 | cell_yield: 4-kbit yield by the Poisson formula | at least 99% | 100% | every corner | factorial |
 
 The zero-margin radii of the cell lie between 25 and 55 sigma, far
 beyond the range over which the kit's mismatch model was fitted, so the
 yield figure says only that no mode comes near failing at 5 sigma. The
-leakage figure includes the sixteen din latches of the column
-periphery. Read access at ss is slower cold than at the 70 C that the
-row names (4.34 ns at 1.2 V, 0 C without mismatch, from `signoff sim
-signoff/weyline.toml read_access --corner ss --samples 0`).
+factorial Vmin holds every mode at 4.90 sigma, where the modes tie, so it
+errs high. Every margin stays positive down to 0.8 V, the lowest supply
+swept, which is therefore given as a bound. The leakage figure includes the
+sixteen din latches and write drivers of the column periphery, and is the
+worst of three stored patterns (fifteen rows of 0 against write bitlines
+left at 1 leak most). The read access is slower cold, which the project
+row read_access_cold holds to the same limit.
+
+Three planted faults are each caught in these runs: `address_alias`
+(addr2 fed to the decoder's addr3 input) fails function_tt,
+`keeper_limiter_short` (the keeper limiter 0.15 um long instead of 1.5 um)
+takes keeper_ratio from 27.0 to 8.4, and `array_cross_coupled_break` (one
+cell's q strap cut in the layout script) fails LVS in the array's own
+configuration. Design failures met on the way, and the step-halving runs
+behind every transient bench, are in doc/failures.rst, and doc/crossings.rst
+records each block's bench at the crossings of supply, temperature and
+process that the locked corners leave out.
 
 ## Building and testing
 
 `make` netlists the schematics, rewrites the generated netlists and
 stimuli, and runs the main job, the typical-corner `rw50` bench, printing
-its figures. `make test` is the test command: it runs the sampler's tests
-and the whole sign-off, `signoff run signoff/weyline.toml`.
+its figures. `make layout` draws the array into `build/layout/`. `make
+test` is the test command: it runs the sampler's tests and the whole
+sign-off of both configurations, `signoff run signoff/weyline_array.toml`
+and `signoff run signoff/weyline.toml`. CI prints the time of every run
+and their total in CPU minutes.
 
-The project needs these tools on the machine: xschem, ngspice, Tcl,
-Python 3 with NumPy and pytest, GNU make, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row of
-the specification at its corners. Only a run whose last line is
-`SIGNOFF PASS` is signed off. Rows, cells and faults that are not met or
-not built yet are listed in `signoff/pending`, and while any stands the
-verdict is at best `SIGNOFF OPEN`.
+The project needs these tools on the machine: xschem, ngspice, Magic,
+netgen, KLayout, Tcl, Python 3 with NumPy and pytest, GNU make, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every
+row of the specification at its corners and the drawn array's DRC and LVS.
+Only a run whose last line is `SIGNOFF PASS` is signed off. Rows, cells and
+faults that are not met or not built yet are listed in `signoff/pending`,
+and while any stands the verdict is at best `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
@@ -116,8 +170,9 @@ verdict is at best `SIGNOFF OPEN`.
 |---|---|
 | cells | leaf cells as xschem schematics, one block a file |
 | netlist | the SPICE levels above them; `weyline.tcl` writes the array, column, wire and macro netlists |
+| layout | the Magic Tcl script that draws the array, and the script that draws its pictures |
 | benches | ngspice testbenches; `stimulus.tcl` writes their input waveforms into `benches/stimulus` |
 | weyline_yield | the factorial yield sampler |
 | tests | the sampler's tests, their inputs, and planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design failures |
+| signoff | the two sign-off configurations, the locked limits and the pending list |
+| doc | design review, design failures, crossing runs, and pictures of the layout |
