@@ -11,7 +11,7 @@ checkerboard: a checkerboard and its inverse through all 16 words at 25 MHz
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time
 .option klu bypass=1
-.tran 10p 2.6u 0 2n
+.tran 10p 2.6u 0 4n
 
 .control
 set num_threads=1

@@ -165,11 +165,11 @@ before the checked one dropped), the row says which stimulus was run.
      - bits_correct 256, idd_ma 0.10758
      - 1 ns
      - 256, 0.10751
-   * - checkerboard (two idle cycles)
+   * - checkerboard
      - ss
-     - 2 ns
+     - 4 ns
      - bits_correct 512
-     - 1 ns
+     - 2 ns
      - 512
    * - input_hold (two idle cycles)
      - ss
