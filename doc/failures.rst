@@ -227,3 +227,28 @@ because the nanoampere currents it measures lie below what bypass
 notices. The leakage deck runs without bypass, and then settles within
 0.02% (0.9763 and 0.9764 uA). Bypass stays on in the timing and function
 decks, where it moved the end_of_write gaps by less than 0.1 ps.
+
+Sign-off past its CPU budget once the array was extracted
+---------------------------------------------------------
+
+With the extracted array (2048 devices and 9572 capacitors) every
+iteration of a macro run took about 1.5 times as long as on the schematic,
+and the bounded steps added time points, so a first estimate of the whole
+run came to about 200 CPU minutes against a budget of 150. Cost was cut,
+and no row, corner or sample was dropped:
+
+- device bypass in every macro deck, a quarter of the load time;
+- one idle cycle instead of two at the start of every macro stimulus;
+- rw50 writes every word once before its checked round, instead of a
+  whole round of writes and reads that was never checked;
+- read_access starts from words set in the far row and row 14 at the
+  operating point, instead of writing them, and sets only node q, because
+  each ``.ic`` node costs the operating point about 0.1 s;
+- end_of_write runs three cycles at 50 MHz with tighter reltol, instead of
+  five cycles at 25 MHz with a 25 ps bound;
+- every bound is the coarsest that passed its halving run.
+
+The first whole run with these cuts, before the read access and
+checkerboard bounds were coarsened to 150 ps and 4 ns, took 150.7 CPU
+minutes, of which the checkerboard took 47.6 and read_access 35.8. CI
+prints the time of every run and the total.

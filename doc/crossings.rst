@@ -1,0 +1,121 @@
+Crossings
+=========
+
+The locked corners tie each process corner to one supply and one
+temperature. The crossings below are the combinations that the
+specification's ranges allow and those corners leave out. Each block was
+run once at each crossing, outside CI, with its shortest bench: the bit
+cell with ``factorial``, the precharge, keeper and sense stage with
+``keeper``, the array with its column periphery with ``leakage``, the
+decoder, control and replica with ``end_of_write``, the read path with
+``read_access`` and ``disturb``, and the input latches with
+``input_hold``. The macro benches hold the extracted array, and every
+figure is a nominal run with no mismatch samples.
+
+Each crossing is one command from the project root:
+
+.. code-block:: sh
+
+   signoff sim signoff/weyline.toml factorial keeper leakage end_of_write \
+       read_access input_hold disturb --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0
+
+Every block worked at every crossing, and no row was missed. No circuit
+was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Figure
+     - ss, 1.2 V, 70 C
+     - sf, 1.2 V, 70 C
+     - fs, 1.2 V, 0 C
+     - ff, 1.2 V, 70 C
+     - ff, 1.8 V, 0 C
+   * - hold_snm_mv (5 sigma)
+     - 421.9
+     - 354.5
+     - 460.8
+     - 411.8
+     - 614.3
+   * - write_margin_mv (5 sigma)
+     - 381.1
+     - 484.8
+     - 310.2
+     - 413.0
+     - 782.6
+   * - read_margin_ns (5 sigma)
+     - 0.934
+     - 1.047
+     - 0.989
+     - 1.085
+     - 0.376
+   * - yield_pct
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+   * - keeper_ratio
+     - 44.2
+     - 71.5
+     - 40.0
+     - 41.6
+     - 29.7
+   * - keeper_hold_mv
+     - 562
+     - 685
+     - 520
+     - 594
+     - 952
+   * - leakage array_ua
+     - 0.042
+     - 0.062
+     - 0.368
+     - 0.282
+     - 0.103
+   * - end_of_write pc_gap_ns
+     - 1.144
+     - 0.724
+     - 1.270
+     - 0.593
+     - 0.278
+   * - end_of_write latch_gap_ns
+     - 1.187
+     - 0.759
+     - 1.313
+     - 0.625
+     - 0.293
+   * - read_access access_ns
+     - 3.666
+     - 3.086
+     - 3.374
+     - 2.440
+     - 1.026
+   * - disturb node_shift_mv
+     - 17.0
+     - 20.8
+     - 15.2
+     - 20.1
+     - 31.5
+   * - input_hold bits_correct (of 80)
+     - 80
+     - 80
+     - 80
+     - 80
+     - 80
+
+Two figures were read further. The leakage at fs, 1.2 V, 0 C (0.368 uA)
+is higher than at ss, 1.2 V, 70 C, because it is set by the sixteen sense
+inverters, whose pfets are 2.0 um wide and 0.18 um long for a high trip
+point. At the fast pfet corner each passes about 20 nA with its gate at
+vdd, which a listing of every device current in that run showed. This is
+a fifth of the specification's 2 uA limit, which itself is judged at ff,
+1.8 V, 70 C (0.976 uA), so the sense stage was left as it is. The read
+margin at ff, 1.8 V is the smallest in the table because the read budget
+scales with the macro's own read path, which is fastest there, and it
+stays positive.
+
+The keeper_ratio and leakage rows are judged by CI only at fs and ff,
+where their worst cases lie, and the crossings did not move either worst
+case.
