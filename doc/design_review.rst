@@ -192,7 +192,7 @@ the extracted array unless marked otherwise.
        read select on. ``leakage`` writes fifteen rows with one value and
        the last row with the other, both ways round, and takes the worst
        of these and the uniform pattern. Fifteen rows of 0 against
-       bitlines left at 1 leak most (0.976 uA at ff, against 0.829 uA
+       bitlines left at 1 leak most (0.976 uA at ff, against 0.826 uA
        for ones everywhere).
      - ``keeper`` (rows ``keeper_ratio`` and ``keeper_hold``) and
        ``leakage`` (row ``leakage``).

@@ -250,5 +250,8 @@ and no row, corner or sample was dropped:
 
 The first whole run with these cuts, before the read access and
 checkerboard bounds were coarsened to 150 ps and 4 ns, took 150.7 CPU
-minutes, of which the checkerboard took 47.6 and read_access 35.8. CI
-prints the time of every run and the total.
+minutes, of which the checkerboard took 47.6 and read_access 35.8. With
+those bounds coarsened, the CI run on a clean clone took 140.0 CPU
+minutes for both configurations (checkerboard 47.4, read_access 27.7,
+end_of_write 18.3, factorial 15.0), or 30 minutes on 8 cores. CI prints
+the time of every run and the total.

@@ -82,7 +82,8 @@ array in that run. The pictures in doc/ are drawn from the built GDS by
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`. Each macro bench (checkerboard, rw50, read_access,
+signoff/weyline.toml`, as CI ran it on a clean clone (140 CPU minutes for
+both configurations, 30 minutes on 8 cores). Each macro bench (checkerboard, rw50, read_access,
 disturb, end_of_write, input_hold, write_after_idle) and the leakage bench
 simulate the extracted array (Magic, capacitance only) inside schematic
 periphery with estimated wire loads on its control lines. The keeper and
@@ -98,7 +99,7 @@ shown.
 |---|---|---|---|---|---|
 | function_tt: bits right, writes and reads of all 16 words at 50 MHz | at least 256 | 256 | tt | rw50 | extracted array |
 | checkerboard: bits right, checkerboard and inverse at 25 MHz | at least 512 | 512 | every corner | checkerboard | extracted array |
-| read_access | at most 8 ns | 3.76 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | extracted array |
+| read_access | at most 8 ns | 3.78 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | extracted array |
 | read_disturb: stored-node move during a read | at most 50 mV | 34.1 mV | ff | disturb | extracted array |
 | hold_margin at 5 sigma | at least 200 mV | 337.9 mV | sf, 1.2 V, 0 C | factorial | schematic |
 | write_margin at 5 sigma | at least 100 mV | 310.2 mV | fs, 1.2 V, 0 C | factorial | schematic |
@@ -117,7 +118,7 @@ The project's own rows, from the same run:
 | end_of_write_precharge_mismatch | at least 0 ns | 0.239 ns | ff, worst of 10 samples | end_of_write |
 | end_of_write_latch_mismatch | at least 0 ns | 0.255 ns | ff, worst of 10 samples | end_of_write |
 | write_after_idle: every row right after the far row is written from both write bitlines high | at least 256 | 256 | ff and fs | write_after_idle |
-| read_access_cold | at most 8 ns | 4.64 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
+| read_access_cold | at most 8 ns | 4.70 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
 | read_disturb_cold | at most 50 mV | 31.5 mV | ff, 1.8 V, 0 C | disturb |
 | input_hold: bits right with inputs changing 0.2 ns after the falling edge | at least 80 | 80 | ss and ff | input_hold |
 | keeper_ratio: worst 5-sigma read current over keeper current | at least 10 | 27.0 | fs | keeper |
