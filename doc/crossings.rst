@@ -109,7 +109,8 @@ Two figures were read further. The leakage at fs, 1.2 V, 0 C (0.368 uA)
 is higher than at ss, 1.2 V, 70 C, because it is set by the sixteen sense
 inverters, whose pfets are 2.0 um wide and 0.18 um long for a high trip
 point. At the fast pfet corner each passes about 20 nA with its gate at
-vdd, which a listing of every device current in that run showed. This is
+vdd, which a listing of every device current showed, from an ngspice run
+of that crossing's leakage deck with the worst pattern. This is
 a fifth of the specification's 2 uA limit, which itself is judged at ff,
 1.8 V, 70 C (0.976 uA), so the sense stage was left as it is. The read
 margin at ff, 1.8 V is the smallest in the table because the read budget

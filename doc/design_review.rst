@@ -150,8 +150,10 @@ Review of the first cut
 
 The first cut was read with its own runs (circuits, benches and sampler),
 and the parts still to build were read against the plan. Figures below
-come from ``signoff sim`` runs of single benches at the corner named, on
-the extracted array unless marked otherwise.
+come from ``signoff sim`` runs of single benches at the corner named, and
+from the CI run of the whole sign-off. The macro benches and ``leakage``
+hold the extracted array. ``keeper``, ``factorial`` and ``vmin`` are
+cell-level benches of the schematic.
 
 .. list-table::
    :header-rows: 1

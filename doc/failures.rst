@@ -65,8 +65,8 @@ slower than at 1.2 V, so the cell was held to a budget that the rest of
 the macro could not use, and Vmin came out at 0.893 V from the read mode
 alone. The budget now scales with the delay of the row driver and sense
 stage, simulated in the same run at each supply, and each mode's Vmin is
-printed. In the ``vmin`` run at tt every margin stays positive down to
-0.8 V, the lowest supply swept, so every Vmin is that supply as a bound.
+printed. In the ``vmin`` run at tt (cell-level schematic, in a ``signoff
+sim`` run and in CI) every margin stays positive down to 0.8 V, the lowest supply swept, so every Vmin is that supply as a bound.
 
 Wordline contact too near the substrate tap
 -------------------------------------------
@@ -96,7 +96,8 @@ Ringing supply current in the array leakage deck
 ------------------------------------------------
 
 Under the trapezoidal rule the array's vss current swung by about 20 nA a
-cell from one time point to the next, so single values read several uA.
+cell from one time point to the next in a first version of the deck on the
+extracted array, so single values read several uA.
 The ``array_leakage`` deck integrates with Gear's method and averages
 over a 5 ns window, and it checks that the window before agrees within
 1%.
@@ -107,7 +108,8 @@ A 0 written over a 1 pulls the read stack's middle node below ground
 When q falls, it couples the node between the read buffer and the read
 select about 0.28 V below ground and forward-biases its junction. Without
 a read after the write, the array alone drew 13 nA at tt and 80 nA at ff
-and had not settled by the end of the run. A read after each write
+in ``signoff sim`` runs of a first version of the ``array_leakage`` deck on
+the extracted array, and had not settled by the end of the run. A read after each write
 charges that node as normal use does, so the ``array_leakage`` deck reads
 every row after writing the pattern. The effect is 25 times under the
 specification's leakage limit even when it is left in.
@@ -222,11 +224,14 @@ Device bypass moved the leakage figure with the step
 The macro decks set ngspice's device bypass, which skips the evaluation
 of devices whose terminal voltages have not moved and saves a quarter of
 the load time. In the leakage deck it made the figure depend on the step
-bound (0.9477, 0.9713 and 0.9833 uA at 0.5, 0.25 and 0.125 ns at ff),
+bound (0.9477, 0.9713 and 0.9833 uA at 0.5, 0.25 and 0.125 ns at ff, in
+``signoff sim`` runs of copies of the deck on the extracted array),
 because the nanoampere currents it measures lie below what bypass
 notices. The leakage deck runs without bypass, and then settles within
 0.02% (0.9763 and 0.9764 uA). Bypass stays on in the timing and function
-decks, where it moved the end_of_write gaps by less than 0.1 ps.
+decks, where it moved the end_of_write gaps by less than 0.1 ps (two
+ngspice runs of signoff's first-cut deck at ff on the schematic, with and
+without it).
 
 Sign-off past its CPU budget once the array was extracted
 ---------------------------------------------------------

@@ -67,7 +67,7 @@ bitlines, and the wordlines and rails run horizontally in metal1.
 | array area (weyline_array.area_um2) | 4360.5 um2 |
 | area per bit | 17.0 um2 |
 | extracted wiring capacitance (weyline_array.wiring_fF) | 1585 fF |
-| wire capacitance of one WWL, RWL and RBL | 28.8 fF, 20.3 fF, 12.3 fF |
+| wire capacitance of one WWL, RWL and RBL, from `signoff extract` | 28.8 fF, 20.3 fF, 12.3 fF |
 
 ![The drawn array](doc/weyline_array.png)
 
