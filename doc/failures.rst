@@ -258,5 +258,11 @@ checkerboard bounds were coarsened to 150 ps and 4 ns, took 150.7 CPU
 minutes, of which the checkerboard took 47.6 and read_access 35.8. With
 those bounds coarsened, the CI run on a clean clone took 140.0 CPU
 minutes for both configurations (checkerboard 47.4, read_access 27.7,
-end_of_write 18.3, factorial 15.0), or 30 minutes on 8 cores. CI prints
-the time of every run and the total.
+end_of_write 18.3, factorial 15.0), or 30 minutes on 8 cores. A second
+clean-clone run of the same tree, with docs changed only, took 158.3 CPU
+minutes (checkerboard 43.9, read_access 33.2, end_of_write 25.1), because
+the machine ran every process about 13% slower (156.7 against 138.9
+minutes of user time for the whole of CI). The budget of 150 is therefore
+met in one run and missed by 8 minutes in the other, and has no margin.
+What is left to cut is coverage (corners, samples or rows), which was not
+done. CI prints the time of every run and the total.

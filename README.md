@@ -82,8 +82,9 @@ array in that run. The pictures in doc/ are drawn from the built GDS by
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on a clean clone (140 CPU minutes for
-both configurations, 30 minutes on 8 cores). Each macro bench (checkerboard, rw50, read_access,
+signoff/weyline.toml`, as CI ran it on a clean clone. Two such runs of the
+same tree took 140.0 and 158.3 CPU minutes for both configurations (30
+and 35 minutes on 8 cores) and gave the same figures. Each macro bench (checkerboard, rw50, read_access,
 disturb, end_of_write, input_hold, write_after_idle) and the leakage bench
 simulate the extracted array (Magic, capacitance only) inside schematic
 periphery with estimated wire loads on its control lines. The keeper and
