@@ -9,8 +9,10 @@ checkerboard: a checkerboard and its inverse through all 16 words at 25 MHz
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
 * KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time
-.option klu bypass=1
+* and bypass skips the idle devices, a quarter of the load time; the figure
+* is a bit count, so the truncation error may be trusted further (trtol 20
+* for 7), which takes a fifth fewer iterations
+.option klu bypass=1 trtol=20
 .tran 10p 2.6u 0 4n
 
 .control

@@ -10,7 +10,7 @@ end_of_write: written wordline off before precharge and the latches reopen
 * are a quarter of a nanosecond, so reltol is ten times tighter, which
 * settles them at a far coarser step bound than the default would need
 .option klu bypass=1 reltol=1e-4
-.tran 10p 70n 0 400p
+.tran 10p 50n 0 400p
 
 .control
 set num_threads=1
@@ -19,11 +19,13 @@ meas tran supply find v(vdd) at=1n > /dev/null
 let wordline_off = 0.1 * supply
 let starts_to_fall = 0.9 * supply
 
-* writes of 0x5555 and 0xaaaa into row 15 in cycles 1 and 2, timed from
-* the rising edge that ends each
+* writes of 0x5555 and 0xaaaa into row 15 in cycles 0 and 1, timed from
+* the rising edge that ends each; the first write starts from the
+* operating point, which costs no idle cycle and left both gaps as they
+* were within 0.1 ps
 let pc_gap = 1
 let latch_gap = 1
-foreach cycle 1 2
+foreach cycle 0 1
   let rise = ($cycle + 1) * period
   let stop = rise + period / 2
   let wordline = -99

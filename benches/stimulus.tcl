@@ -170,7 +170,7 @@ stimulus disturb 20e-9 10.5e-9 [list [idle] \
     [write 15 0x5555] [write 14 0xaaaa] [read 15 0x5555] [read 14 0xaaaa]]
 
 # end_of_write: both data directions into one row
-stimulus end_of_write 20e-9 10.5e-9 [list [idle] [write 15 0x5555] [write 15 0xaaaa] [idle]]
+stimulus end_of_write 20e-9 10.5e-9 [list [write 15 0x5555] [write 15 0xaaaa] [idle]]
 
 # input_hold: each cycle's inputs change 0.2 ns after the falling edge
 # before it, so a latch that captures late stores or reads the next cycle

@@ -10,8 +10,10 @@ write_after_idle: far row written with both write bitlines high, every row read 
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
 + v(xdut.wbl0) v(xdut.wblb0)
 * KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time
-.option klu bypass=1
+* and bypass skips the idle devices, a quarter of the load time; the figure
+* is a bit count, so the truncation error may be trusted further (trtol 20
+* for 7), which takes a fifth fewer iterations
+.option klu bypass=1 trtol=20
 .tran 10p 360n 0 2n
 
 .control

@@ -1,0 +1,89 @@
+import subprocess
+
+import pytest
+
+from conftest import ROOT, figures
+
+
+def test_standin_cases_all_right(scratch):
+    result = scratch.run("bist.tcl")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ["failures = 0"]
+    cases = [line for line in result.stdout.splitlines() if line.startswith("case ")]
+    assert len(cases) == 4
+    assert all("done 1" in line and "cycles 801," in line and "verdict right" in line for line in cases)
+
+
+def test_counter_fault_is_seen(scratch):
+    with open(f"{ROOT}/tests/faults/march_counter_short.patch") as patch:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=scratch.root, stdin=patch, check=True)
+    result = scratch.run("bist.tcl")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ["failures = 1"]
+    assert "case good_memory: done 1, fail 1," in result.stdout
+
+
+def test_count_read_exactly(scratch):
+    scratch.echo("bist_tb.sv", ["case good_memory: done 1, fail 0, cycles 801", "failures = 17"])
+    result = scratch.run("bist.tcl")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ["failures = 17"]
+    assert "case good_memory: done 1, fail 0, cycles 801" in result.stdout
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["case good_memory: done 1, fail 0, cycles 801"],
+    ["failures = two"],
+    ["failures = 1.5"],
+    ["failures = -1"],
+    ["failures=0"],
+    ["failures = 0 cases"],
+    ["failures = 0", "failures = 0"],
+    ["failures = 0", "cycles = 801"],
+    ["failures = 0", "FATAL"],
+])
+def test_bad_output_fails(scratch, lines):
+    scratch.echo("bist_tb.sv", lines)
+    result = scratch.run("bist.tcl")
+    assert result.returncode != 0
+    assert "failures = " not in result.stdout
+
+
+def test_compile_error_fails(scratch):
+    with open(scratch.path("rtl", "weyline_bist.sv"), "a") as handle:
+        handle.write("module broken (;\n")
+    result = scratch.run("bist.tcl")
+    assert result.returncode != 0
+    assert "iverilog failed" in result.stderr
+
+
+def test_missing_model_fails(scratch):
+    subprocess.run(["rm", scratch.path("model", "weyline.sv")], check=True)
+    result = scratch.run("bist.tcl")
+    assert result.returncode != 0
+    assert "model/weyline.sv does not exist" in result.stderr
+
+
+@pytest.mark.parametrize("case", ["bist_characterise_failing.py", "bist_characterise_no_output.py"])
+def test_characterisation_failure_fails(scratch, case):
+    scratch.characterise(case)
+    result = scratch.run("bist.tcl")
+    assert result.returncode != 0
+    assert "failures = " not in result.stdout
+
+
+@pytest.mark.parametrize("environment", [{"SIGNOFF_DIR": None}, {"SIGNOFF_VDD": "1.2"},
+                                         {"BIST_TEST_SUPPLY": "none"}, {"BIST_TEST_SUPPLY": "3.3"}])
+def test_bad_setting_fails(scratch, environment):
+    result = scratch.run("bist.tcl", environment)
+    assert result.returncode != 0
+    assert "failures = " not in result.stdout
+
+
+def test_model_gets_the_characterised_supply(scratch):
+    # the stand-in reads X below 1 V
+    result = scratch.run("bist.tcl", {"SIGNOFF_VDD": None, "BIST_TEST_SUPPLY": "0.9"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ["failures = 1"]
+    assert "case good_memory: done 1, fail 0," in result.stdout
