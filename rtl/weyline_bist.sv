@@ -28,6 +28,10 @@ module weyline_bist (
     logic        running;
     logic        start_seen;
     logic        check;
+    logic        compare;
+    logic        closing;
+    logic [15:0] captured;
+    logic [15:0] expected;
     logic [2:0]  background;
     logic [2:0]  element;
     logic [3:0]  word;
@@ -70,7 +74,7 @@ module weyline_bist (
     assign last_operation    = second || second_operation == NONE;
 
     // a start edge is taken only once the last read has been compared
-    assign begin_test = start && !start_seen && !running && !en;
+    assign begin_test = start && !start_seen && !running && !en && !closing;
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -113,31 +117,40 @@ module weyline_bist (
         end
     end
 
-    // macro inputs, and the compare one cycle later
-    // din carries the expected word during a read, so the compare needs no register of its own
+    // macro inputs, dout captured one cycle later and compared in the cycle after
+    // dout settles late in the low phase, so it goes straight into flops and the compare
+    // gets a whole cycle of its own; din carries the expected word during a read
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            en    <= 1'b0;
-            we    <= 1'b0;
-            addr  <= 4'd0;
-            din   <= 16'h0000;
-            check <= 1'b0;
-            done  <= 1'b0;
-            fail  <= 1'b0;
+            en       <= 1'b0;
+            we       <= 1'b0;
+            addr     <= 4'd0;
+            din      <= 16'h0000;
+            check    <= 1'b0;
+            compare  <= 1'b0;
+            closing  <= 1'b0;
+            captured <= 16'h0000;
+            expected <= 16'h0000;
+            done     <= 1'b0;
+            fail     <= 1'b0;
         end else begin
-            en    <= running;
-            we    <= running && write;
-            addr  <= down ? ~word : word;
-            din   <= inverted ? ~pattern : pattern;
-            check <= running && !write;
+            en       <= running;
+            we       <= running && write;
+            addr     <= down ? ~word : word;
+            din      <= inverted ? ~pattern : pattern;
+            check    <= running && !write;
+            compare  <= check;
+            closing  <= en && !running;
+            captured <= dout;
+            expected <= din;
 
             if (begin_test) begin
                 done <= 1'b0;
                 fail <= 1'b0;
             end else begin
-                if (check && dout != din)
+                if (compare && captured != expected)
                     fail <= 1'b1;
-                if (en && !running)
+                if (closing)
                     done <= 1'b1;
             end
         end

@@ -11,7 +11,7 @@ def test_standin_cases_all_right(scratch):
     assert figures(result.stdout) == ["failures = 0"]
     cases = [line for line in result.stdout.splitlines() if line.startswith("case ")]
     assert len(cases) == 4
-    assert all("done 1" in line and "cycles 801," in line and "verdict right" in line for line in cases)
+    assert all("done 1" in line and "cycles 802," in line and "verdict right" in line for line in cases)
 
 
 def test_counter_fault_is_seen(scratch):

@@ -15,7 +15,7 @@ def test_register_left_out_of_reset_is_counted(scratch):
     path = scratch.path("rtl", "weyline_bist.sv")
     with open(path) as handle:
         text = handle.read()
-    reset = "            fail  <= 1'b0;\n        end else begin"
+    reset = "            fail     <= 1'b0;\n        end else begin"
     assert reset in text
     with open(path, "w") as handle:
         handle.write(text.replace(reset, "        end else begin", 1))

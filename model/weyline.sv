@@ -1,0 +1,152 @@
+`timescale 1ns/1ps
+
+module weyline (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [15:0] dout,
+    input  real         vdd
+);
+
+    // characterised at one corner and supply: ns, fF, uA and V
+    real vdd_characterised;
+    real t_clk_wl, t_row, c_rbl, v_trip, i_read, i_keeper, t_sense;
+    real t_clk_rd, t_latch, t_out_hold, t_write, t_precharge;
+
+    real t_rbl, t_access1, t_access0;
+
+    logic [15:0] memory [0:15];
+    logic [15:0] discharged;
+    logic [15:0] read_word, read_unsettled;
+    logic [15:0] write_word;
+    logic [3:0]  write_address;
+    logic        write_pending, write_anywhere;
+    real         rise_time, fall_time;
+    integer      reads;
+    event        read_started;
+
+    task automatic require(input string name, input real value);
+        if (!(value > 0.0))
+            $fatal(1, "weyline: parameter %s is missing or not positive (%g)", name, value);
+    endtask
+
+    task automatic check_supply;
+        if (!(vdd >= 0.99 * vdd_characterised && vdd <= 1.01 * vdd_characterised))
+            $fatal(1, "weyline: vdd %g V is more than 1%% from the characterised %g V", vdd, vdd_characterised);
+    endtask
+
+    initial begin
+        `include "weyline_params.svh"
+        require("vdd_characterised", vdd_characterised);
+        require("t_clk_wl", t_clk_wl);
+        require("t_row", t_row);
+        require("c_rbl", c_rbl);
+        require("v_trip", v_trip);
+        require("i_read", i_read);
+        require("i_keeper", i_keeper);
+        require("t_sense", t_sense);
+        require("t_clk_rd", t_clk_rd);
+        require("t_latch", t_latch);
+        require("t_out_hold", t_out_hold);
+        require("t_write", t_write);
+        require("t_precharge", t_precharge);
+        if (v_trip >= vdd_characterised)
+            $fatal(1, "weyline: trip point %g V is not below the supply", v_trip);
+    end
+
+    initial begin
+        dout = 'x;
+        discharged = '0;
+        write_pending = 1'b0;
+        rise_time = 0.0;
+        fall_time = 0.0;
+        reads = 0;
+    end
+
+    always @(vdd)
+        if ($realtime > 0.0)
+            check_supply();
+
+    // capture and access at the falling edge
+    always @(negedge clk) begin
+        check_supply();
+        fall_time = $realtime;
+        if (fall_time - rise_time >= t_precharge)
+            discharged = '0;
+
+        // a keeper as strong as the read buffer holds RBL above the trip point for good
+        t_rbl     = i_read > i_keeper ? c_rbl * (vdd - v_trip) / (i_read - i_keeper) : 1.0e9;
+        t_access1 = t_clk_wl + t_row + t_rbl + t_sense;
+        t_access0 = t_clk_rd + t_latch;
+
+        if (en === 1'b1 && we === 1'b1 && !$isunknown(addr)) begin
+            write_pending = 1'b1;
+            write_anywhere = 1'b0;
+            write_address = addr;
+            write_word = din;
+        end else if (en === 1'b1 && we === 1'b0 && !$isunknown(addr)) begin
+            read_word = memory[addr];
+            read_unsettled = discharged;
+            discharged = discharged | read_word;
+            reads = reads + 1;
+            -> read_started;
+        end else if (en !== 1'b0) begin
+            // an unknown enable, direction or row may write or read any word it could reach
+            if (we !== 1'b0) begin
+                write_pending = 1'b1;
+                write_anywhere = $isunknown(addr);
+                write_address = addr;
+                write_word = 'x;
+            end
+            if (we !== 1'b1) begin
+                read_word = 'x;
+                read_unsettled = 'x;
+                discharged = 'x;
+                reads = reads + 1;
+                -> read_started;
+            end
+        end
+    end
+
+    // a write lands at the rising edge if the low phase let the cell flip
+    always @(posedge clk) begin
+        rise_time = $realtime;
+        if (write_pending) begin
+            if (rise_time - fall_time < t_write)
+                write_word = 'x;
+            if (write_anywhere)
+                for (int row = 0; row < 16; row++)
+                    memory[row] = 'x;
+            else
+                memory[write_address] = write_word;
+            write_pending = 1'b0;
+        end
+    end
+
+    // each bit holds until the output hold time, is unknown until its own access time,
+    // and is unknown for good if the clock rose first or its bitline was not precharged
+    task automatic respond(input integer ticket, input integer bit_index, input real fall,
+                           input logic value, input logic unsettled);
+        real ready;
+        ready = value === 1'b0 ? t_access0 : t_access1;
+        if (t_out_hold < ready) begin
+            #(t_out_hold);
+            if (ticket == reads)
+                dout[bit_index] = 1'bx;
+            #(ready - t_out_hold);
+        end else
+            #(ready);
+        if (ticket == reads)
+            dout[bit_index] = unsettled !== 1'b0 || rise_time > fall ? 1'bx : value;
+    endtask
+
+    for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : output_bit
+        always @(read_started)
+            fork
+                respond(reads, bit_index, fall_time, read_word[bit_index], read_unsettled[bit_index]);
+            join_none
+    end
+
+endmodule

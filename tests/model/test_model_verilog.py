@@ -1,0 +1,152 @@
+import os
+import shutil
+
+import pytest
+
+from weyline_model import icarus, stimulus, waves
+from weyline_model.stimulus import Stimulus
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on the PATH")
+
+NS = 1e-9
+ACCESS1 = 1.25
+ACCESS0 = 0.75
+HOLD = 0.6
+
+
+def params(cases, case=""):
+    return os.path.join(cases, case, "weyline_params.svh")
+
+
+def pattern(cycles, edges, stored):
+    """Cycles (en, we, address, word), each with its own (fall, rise) in ns; inputs change 0.3 ns after the rise before."""
+    events = [(0.0, "clk", 1)]
+    rise = 0.0
+    for (enable, write, address, word), (fall, next_rise) in zip(cycles, edges):
+        at = 0.0 if rise == 0 else (rise + 0.3) * NS
+        levels = {"en": enable, "we": write}
+        levels.update({f"addr{bit}": (address >> bit) & 1 for bit in range(4)})
+        levels.update({f"din{bit}": (word >> bit) & 1 for bit in range(16)})
+        events += [(at, name, value) for name, value in levels.items()]
+        events += [(fall * NS, "clk", 0), (next_rise * NS, "clk", 1)]
+        rise = next_rise
+    events.sort(key=lambda event: event[0])
+    return Stimulus(period=10 * NS, cycles=len(cycles), events=events, stored=stored)
+
+
+def value(trace, bit, at_ns):
+    return icarus.value_at(trace.bit(bit), at_ns * NS)
+
+
+def word(trace, at_ns):
+    return "".join(value(trace, bit, at_ns) for bit in reversed(range(16)))
+
+
+def test_read_times_follow_the_equations(cases, tmp_path):
+    stored = {15: 0x00ff, 14: 0xff00}
+    cycles = [(1, 0, 15, 0), (1, 0, 14, 0)]
+    trace = icarus.run(params(cases), pattern(cycles, [(5, 10), (15, 20)], stored), tmp_path, stop=25 * NS)
+
+    # second read: old word until the output hold time, unknown, then each value at its access
+    assert word(trace, 15 + HOLD - 0.01) == "0000000011111111"
+    assert word(trace, 15 + HOLD + 0.01) == "x" * 16
+    assert value(trace, 0, 15 + ACCESS0 + 0.01) == "0"
+    assert value(trace, 8, 15 + ACCESS0 + 0.01) == "x"
+    assert value(trace, 8, 15 + ACCESS1 - 0.01) == "x"
+    assert word(trace, 15 + ACCESS1 + 0.01) == "1111111100000000"
+    zero = [time for time, level in trace.bit(0) if level == "0"]
+    one = [time for time, level in trace.bit(8) if level == "1"]
+    assert zero[-1] == pytest.approx((15 + ACCESS0) * NS, abs=1e-12)
+    assert one[-1] == pytest.approx((15 + ACCESS1) * NS, abs=1e-12)
+
+
+def test_read_access_stimulus_gives_both_access_times(cases, tmp_path):
+    from weyline_model import netlists, transistor
+    read_access = stimulus.read(netlists.project_file(*transistor.STIMULUS))
+    trace = icarus.run(params(cases), read_access, tmp_path)
+    delays, notes = icarus.access_times(trace, read_access)
+    assert notes == []
+    worst = waves.worst_by_level(delays)
+    assert worst[1] == pytest.approx(ACCESS1 * NS, abs=1e-12)
+    assert worst[0] == pytest.approx(ACCESS0 * NS, abs=1e-12)
+
+
+def test_supply_enters_the_bitline_fall(cases, tmp_path):
+    trace = icarus.run(params(cases), pattern([(1, 0, 1, 0)], [(5, 10)], {1: 0x0001}), tmp_path,
+                       supply=1.79, stop=10 * NS)
+    rise = [time for time, level in trace.bit(0) if level == "1"]
+    assert rise[-1] == pytest.approx((5 + 0.3 + 0.2 + 30 * 0.89 / 54 + 0.25) * NS, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("supply", [1.7, 1.82])
+def test_supply_away_from_the_characterised_one_stops(cases, tmp_path, supply):
+    with pytest.raises(icarus.ModelError, match="vdd"):
+        icarus.run(params(cases), pattern([(1, 0, 1, 0)], [(5, 10)], {}), tmp_path, supply=supply, stop=10 * NS)
+
+
+@pytest.mark.parametrize("case, name", [("missing", "t_row"), ("negative", "i_keeper")])
+def test_missing_or_negative_parameter_stops(cases, tmp_path, case, name):
+    with pytest.raises(icarus.ModelError, match=name):
+        icarus.run(params(cases, case), pattern([(1, 0, 1, 0)], [(5, 10)], {}), tmp_path, supply=1.8,
+                   stop=10 * NS)
+
+
+def test_garbled_parameter_file_does_not_compile(cases, tmp_path):
+    with pytest.raises(icarus.ModelError, match="iverilog"):
+        icarus.run(params(cases, "garbled"), pattern([(1, 0, 1, 0)], [(5, 10)], {}), tmp_path, supply=1.8)
+
+
+def test_model_without_a_parameter_file_does_not_compile(tmp_path):
+    with pytest.raises(icarus.ModelError, match="iverilog"):
+        icarus.run(str(tmp_path / "weyline_params.svh"), pattern([(1, 0, 1, 0)], [(5, 10)], {}), tmp_path,
+                   supply=1.8)
+
+
+def test_short_low_phase_leaves_the_slow_bits_unknown(cases, tmp_path):
+    trace = icarus.run(params(cases), pattern([(1, 0, 15, 0)], [(5, 6.0)], {15: 0x00ff}), tmp_path, stop=9 * NS)
+    assert word(trace, 8) == "00000000" + "x" * 8
+
+
+def test_short_high_phase_leaves_discharged_bits_unknown(cases, tmp_path):
+    cycles = [(1, 0, 15, 0), (1, 0, 15, 0), (1, 0, 15, 0)]
+    edges = [(5, 10), (11.0, 16), (21, 26)]
+    trace = icarus.run(params(cases), pattern(cycles, edges, {15: 0x00ff}), tmp_path, stop=26 * NS)
+    assert word(trace, 9) == "0000000011111111"
+    assert word(trace, 15) == "00000000" + "x" * 8
+    assert word(trace, 25) == "0000000011111111"
+
+
+def test_write_needs_its_time(cases, tmp_path):
+    cycles = [(1, 1, 3, 0x1234), (1, 0, 3, 0), (1, 1, 4, 0x4321), (1, 0, 4, 0)]
+    edges = [(5, 10), (15, 20), (25, 25.8), (35, 40)]
+    trace = icarus.run(params(cases), pattern(cycles, edges, {}), tmp_path, stop=40 * NS)
+    assert word(trace, 19) == format(0x1234, "016b")
+    assert word(trace, 39) == "x" * 16
+
+
+def test_idle_cycle_holds_dout(cases, tmp_path):
+    cycles = [(1, 0, 15, 0), (0, 0, 14, 0), (0, 1, 15, 0xffff), (1, 0, 15, 0)]
+    edges = [(5, 10), (15, 20), (25, 30), (35, 40)]
+    trace = icarus.run(params(cases), pattern(cycles, edges, {15: 0x00f0, 14: 0x0f00}), tmp_path, stop=40 * NS)
+    changes = [time for time, _ in trace.changes]
+    assert all(time < 10 * NS or time > 35 * NS for time in changes)
+    assert word(trace, 39) == format(0x00f0, "016b")
+
+
+def test_sweep_runner_passes_and_fails(cases, tmp_path):
+    cycles = [(1, 1, 2, 0xbeef, None), (1, 0, 2, 0, 0xbeef)]
+    slow = icarus.simulate(params(cases), 10 * NS, cycles, tmp_path / "slow")
+    assert slow.passed and slow.failures == []
+    ones = [delay for (cycle, bit), delay in slow.access.items() if (0xbeef >> bit) & 1]
+    assert max(ones) == pytest.approx(ACCESS1 * NS, abs=1e-12)
+    fast = icarus.simulate(params(cases), 2.2 * NS, cycles, tmp_path / "fast")
+    assert not fast.passed
+    assert len(fast.failures) == bin(0xbeef).count("1")
+
+
+def test_write_to_an_unknown_row_spoils_every_word(cases, tmp_path):
+    stored = {row: 0x0f0f for row in range(16)}
+    events = pattern([(1, 1, 5, 0xffff), (1, 0, 9, 0)], [(5, 10), (15, 20)], stored).events
+    events = [(time, name, "x" if name == "addr2" and time == 0 else value) for time, name, value in events]
+    trace = icarus.run(params(cases), Stimulus(10 * NS, 2, events, stored), tmp_path, stop=20 * NS)
+    assert word(trace, 19) == "x" * 16

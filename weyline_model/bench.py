@@ -1,0 +1,69 @@
+import os
+import resource
+
+from . import characterise, figures, icarus, netlists, parameters, stimulus, transistor, waves
+
+NOTES_SHOWN = 20
+
+
+def title(setup):
+    return f"weyline model parameters at {setup.label}, from the block runs of the model bench"
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def show_notes(notes, log):
+    for note in notes[:NOTES_SHOWN]:
+        log(note)
+    if len(notes) > NOTES_SHOWN:
+        log(f"and {len(notes) - NOTES_SHOWN} more bits not timed")
+
+
+def run(setup, log):
+    """The model bench at one corner; returns its figure lines."""
+    pattern = stimulus.read(netlists.project_file(*transistor.STIMULUS))
+    log(f"model bench at {setup.label}")
+
+    # the transistor run is the long one, so it goes first and in the background
+    transistor_folder = os.path.join(setup.folder, "transistor")
+    transistor_run = transistor.start(setup, transistor_folder)
+    try:
+        values, diagnostics = characterise.characterise(setup, os.path.join(setup.folder, "blocks"), log=log)
+        parameter_file = parameters.write(setup.folder, values, title(setup))
+        trace = icarus.run(parameter_file, pattern, os.path.join(setup.folder, "model"), supply=setup.supply)
+        model_delays, model_notes = icarus.access_times(trace, pattern)
+        model = waves.worst_by_level(model_delays)
+        log(f"block runs and model: {children_cpu():.1f} s of cpu")
+        show_notes(model_notes, log)
+
+        transistor_run.wait()
+    finally:
+        transistor_run.stop()
+    measured, _, notes = transistor.measure(transistor_folder, pattern.period)
+    show_notes(notes, log)
+
+    model_ns = {level: delay * 1e9 for level, delay in model.items()}
+    measured_ns = {level: delay * 1e9 for level, delay in measured.items()}
+    equations = figures.model_access(values, setup.supply)
+    for level in (0, 1):
+        if abs(equations[level] - model_ns[level]) > 0.002:
+            log(f"note: the model gave {model_ns[level]:.4g} ns for a {level}, "
+                f"its equations {equations[level]:.4g} ns")
+
+    result = {
+        "access_ns": max(model_ns.values()),
+        "error_pct": figures.error_pct(model_ns, measured_ns),
+        "model_access1_ns": model_ns[1],
+        "model_access0_ns": model_ns[0],
+        "transistor_access1_ns": measured_ns[1],
+        "transistor_access0_ns": measured_ns[0],
+        "t_rbl_ns": figures.t_rbl(values, setup.supply),
+    }
+    for parameter in parameters.PARAMETERS:
+        if parameter.name != "vdd_characterised":
+            result[f"{parameter.name}_{parameter.unit.lower()}"] = values[parameter.name]
+    result.update(diagnostics)
+    return figures.lines(result)
