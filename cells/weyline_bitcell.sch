@@ -4,58 +4,94 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 40 -40 0 0 {name=p1 lab=wwl}
-C {devices/ipin.sym} 40 -80 0 0 {name=p2 lab=rwl}
-C {devices/iopin.sym} 40 -120 0 0 {name=p3 lab=wbl}
-C {devices/iopin.sym} 40 -160 0 0 {name=p4 lab=wblb}
-C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=rbl}
-C {devices/iopin.sym} 40 -240 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} 40 -280 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -120 0 0 {name=M1 L=0.3 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l1 lab=qb}
-C {devices/lab_pin.sym} 320 -90 0 1 {name=l2 lab=vss}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 280 -120 0 0 {name=l4 lab=q}
-T {pull-down 0.7/0.3, 15 mV sigma, sets the hold margin against the pull-up} 340 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -260 0 0 {name=M2 L=0.3 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -290 0 1 {name=l5 lab=q}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 320 -260 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 280 -260 0 0 {name=l8 lab=qb}
-T {pull-down 0.7/0.3, 15 mV sigma, sets the hold margin against the pull-up} 340 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l10 lab=qb}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l12 lab=q}
-T {pull-up at minimum width, L 0.5 for 13 mV sigma and to lose a write} 340 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -540 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 320 -510 0 1 {name=l14 lab=q}
-C {devices/lab_pin.sym} 320 -540 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 280 -540 0 0 {name=l16 lab=qb}
-T {pull-up at minimum width, L 0.5 for 13 mV sigma and to lose a write} 340 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M5 L=0.3 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -710 0 1 {name=l17 lab=wbl}
-C {devices/lab_pin.sym} 320 -650 0 1 {name=l18 lab=q}
-C {devices/lab_pin.sym} 320 -680 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 280 -680 0 0 {name=l20 lab=wwl}
-T {access 0.55/0.3, 19 mV sigma, still overpowers the pull-up at 5 sigma} 340 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -820 0 0 {name=M6 L=0.3 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -850 0 1 {name=l21 lab=wblb}
-C {devices/lab_pin.sym} 320 -790 0 1 {name=l22 lab=qb}
-C {devices/lab_pin.sym} 320 -820 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 280 -820 0 0 {name=l24 lab=wwl}
-T {access 0.55/0.3, 19 mV sigma, still overpowers the pull-up at 5 sigma} 340 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -120 0 0 {name=M7 L=0.3 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -150 0 1 {name=l25 lab=rbl_mid}
-C {devices/lab_pin.sym} 580 -90 0 1 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 580 -120 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 540 -120 0 0 {name=l28 lab=q}
-T {read buffer 1.0/0.3 for 10.6 mV sigma and a fast rbl fall} 600 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=M8 L=0.3 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -290 0 1 {name=l29 lab=rbl}
-C {devices/lab_pin.sym} 580 -230 0 1 {name=l30 lab=rbl_mid}
-C {devices/lab_pin.sym} 580 -260 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 540 -260 0 0 {name=l32 lab=rwl}
-T {read select, same size as the read buffer to share its diffusion} 600 -240 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -60 -600 0 0 {name=p1 lab=wwl}
+C {devices/ipin.sym} -680 -420 0 1 {name=p2 lab=rwl}
+C {devices/iopin.sym} -200 -640 0 1 {name=p3 lab=wbl}
+C {devices/iopin.sym} 1520 -640 0 0 {name=p4 lab=wblb}
+C {devices/iopin.sym} -820 -640 0 1 {name=p5 lab=rbl}
+C {devices/iopin.sym} 230 -520 0 1 {name=p6 lab=vdd}
+C {devices/iopin.sym} -930 -40 0 1 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -140 0 0 {name=M1 L=0.3 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pull-down 0.7/0.3, 15 mV sigma, sets the hold margin against the pull-up} 960 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 1 {name=M2 L=0.3 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pull-down 0.7/0.3, 15 mV sigma, sets the hold margin against the pull-up} 440 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -420 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up at minimum width, L 0.5 for 13 mV sigma and to lose a write} 960 -388 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 1 {name=M4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up at minimum width, L 0.5 for 13 mV sigma and to lose a write} 440 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -140 -380 0 1 {name=M5 L=0.3 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {access 0.55/0.3, 19 mV sigma, still overpowers the pull-up at 5 sigma} -100 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -380 0 0 {name=M6 L=0.3 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {access 0.55/0.3, 19 mV sigma, still overpowers the pull-up at 5 sigma} 1500 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -760 -300 0 1 {name=M7 L=0.3 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {read buffer 1.0/0.3 for 10.6 mV sigma and a fast rbl fall} -720 -285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -760 -420 0 1 {name=M8 L=0.3 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {read select, same size as the read buffer to share its diffusion} -720 -405 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 120 -300 0 0 {name=l1 sig_type=std_logic lab=q}
+C {devices/lab_wire.sym} 700 -250 0 0 {name=l2 sig_type=std_logic lab=qb}
+C {devices/lab_wire.sym} -780 -360 0 0 {name=l3 sig_type=std_logic lab=rbl_mid}
+N 230 -520 270 -520 {lab=vdd}
+N 270 -520 380 -520 {lab=vdd}
+N 380 -520 940 -520 {lab=vdd}
+N 940 -520 1050 -520 {lab=vdd}
+N 380 -450 380 -520 {lab=vdd}
+N 380 -420 270 -420 {lab=vdd}
+N 270 -420 270 -520 {lab=vdd}
+N 940 -450 940 -520 {lab=vdd}
+N 940 -420 1050 -420 {lab=vdd}
+N 1050 -420 1050 -520 {lab=vdd}
+N -930 -40 -890 -40 {lab=vss}
+N -890 -40 -780 -40 {lab=vss}
+N -780 -40 -270 -40 {lab=vss}
+N -270 -40 270 -40 {lab=vss}
+N 270 -40 380 -40 {lab=vss}
+N 380 -40 940 -40 {lab=vss}
+N 940 -40 1050 -40 {lab=vss}
+N 1050 -40 1590 -40 {lab=vss}
+N 380 -110 380 -40 {lab=vss}
+N 380 -140 270 -140 {lab=vss}
+N 270 -140 270 -40 {lab=vss}
+N 940 -110 940 -40 {lab=vss}
+N 940 -140 1050 -140 {lab=vss}
+N 1050 -140 1050 -40 {lab=vss}
+N -160 -380 -270 -380 {lab=vss}
+N -270 -380 -270 -40 {lab=vss}
+N 1480 -380 1590 -380 {lab=vss}
+N 1590 -380 1590 -40 {lab=vss}
+N -780 -270 -780 -40 {lab=vss}
+N -780 -300 -890 -300 {lab=vss}
+N -780 -420 -890 -420 {lab=vss}
+N -890 -420 -890 -300 {lab=vss}
+N -890 -300 -890 -40 {lab=vss}
+N 380 -390 380 -300 {lab=q}
+N 380 -300 380 -170 {lab=q}
+N 900 -420 900 -300 {lab=q}
+N 900 -300 900 -140 {lab=q}
+N -160 -350 -160 -300 {lab=q}
+N -740 -300 -160 -300 {lab=q}
+N -160 -300 120 -300 {lab=q}
+N 120 -300 380 -300 {lab=q}
+N 380 -300 900 -300 {lab=q}
+N 940 -390 940 -250 {lab=qb}
+N 940 -250 940 -170 {lab=qb}
+N 420 -420 420 -250 {lab=qb}
+N 420 -250 420 -140 {lab=qb}
+N 420 -250 700 -250 {lab=qb}
+N 700 -250 940 -250 {lab=qb}
+N 940 -250 1480 -250 {lab=qb}
+N 1480 -250 1480 -350 {lab=qb}
+N -60 -600 -20 -600 {lab=wwl}
+N -20 -600 1400 -600 {lab=wwl}
+N -20 -600 -20 -380 {lab=wwl}
+N -20 -380 -120 -380 {lab=wwl}
+N 1400 -600 1400 -380 {lab=wwl}
+N 1400 -380 1440 -380 {lab=wwl}
+N -160 -410 -160 -640 {lab=wbl}
+N -160 -640 -200 -640 {lab=wbl}
+N 1480 -410 1480 -640 {lab=wblb}
+N 1480 -640 1520 -640 {lab=wblb}
+N -780 -390 -780 -360 {lab=rbl_mid}
+N -780 -360 -780 -330 {lab=rbl_mid}
+N -780 -450 -780 -640 {lab=rbl}
+N -780 -640 -820 -640 {lab=rbl}
+N -740 -420 -680 -420 {lab=rwl}

@@ -4,117 +4,198 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 40 -40 0 0 {name=p1 lab=d}
-C {devices/ipin.sym} 40 -80 0 0 {name=p2 lab=le_n}
-C {devices/opin.sym} 40 -120 0 0 {name=p3 lab=q}
-C {devices/opin.sym} 40 -160 0 0 {name=p4 lab=q_n}
-C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} 40 -240 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -120 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l1 lab=le}
-C {devices/lab_pin.sym} 320 -90 0 1 {name=l2 lab=vss}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 280 -120 0 0 {name=l4 lab=le_n}
-T {local le, two small gates} 340 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -260 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -290 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l6 lab=le}
-C {devices/lab_pin.sym} 320 -260 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 280 -260 0 0 {name=l8 lab=le_n}
-T {local le, two small gates} 340 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l9 lab=dn}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l10 lab=vss}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l12 lab=d}
-T {long input stage sets the hold time} 340 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -540 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 320 -510 0 1 {name=l14 lab=dn}
-C {devices/lab_pin.sym} 320 -540 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 280 -540 0 0 {name=l16 lab=d}
-T {long input stage sets the hold time} 340 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -680 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -710 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 320 -650 0 1 {name=l18 lab=in_p}
-C {devices/lab_pin.sym} 320 -680 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 280 -680 0 0 {name=l20 lab=dn}
-T {input stack, x sees 6 fF} 340 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -820 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -850 0 1 {name=l21 lab=in_p}
-C {devices/lab_pin.sym} 320 -790 0 1 {name=l22 lab=x}
-C {devices/lab_pin.sym} 320 -820 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 280 -820 0 0 {name=l24 lab=le_n}
-T {clocked device next to x} 340 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -120 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -150 0 1 {name=l25 lab=x}
-C {devices/lab_pin.sym} 580 -90 0 1 {name=l26 lab=in_n}
-C {devices/lab_pin.sym} 580 -120 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 540 -120 0 0 {name=l28 lab=le}
-T {clocked device next to x} 600 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -290 0 1 {name=l29 lab=in_n}
-C {devices/lab_pin.sym} 580 -230 0 1 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 580 -260 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 540 -260 0 0 {name=l32 lab=dn}
-T {input stack, x sees 6 fF} 600 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -400 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -430 0 1 {name=l33 lab=y}
-C {devices/lab_pin.sym} 580 -370 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 580 -400 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 540 -400 0 0 {name=l36 lab=x}
-T {storage inverter, fast regeneration} 600 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -540 0 0 {name=M10 L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -570 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 580 -510 0 1 {name=l38 lab=y}
-C {devices/lab_pin.sym} 580 -540 0 1 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 540 -540 0 0 {name=l40 lab=x}
-T {storage inverter, fast regeneration} 600 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -680 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -710 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 580 -650 0 1 {name=l42 lab=fb_p}
-C {devices/lab_pin.sym} 580 -680 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 540 -680 0 0 {name=l44 lab=y}
-T {clocked keeper, fast regeneration} 600 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -820 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -850 0 1 {name=l45 lab=fb_p}
-C {devices/lab_pin.sym} 580 -790 0 1 {name=l46 lab=x}
-C {devices/lab_pin.sym} 580 -820 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 540 -820 0 0 {name=l48 lab=le}
-T {clocked keeper, fast regeneration} 600 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -120 0 0 {name=M13 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -150 0 1 {name=l49 lab=x}
-C {devices/lab_pin.sym} 840 -90 0 1 {name=l50 lab=fb_n}
-C {devices/lab_pin.sym} 840 -120 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 800 -120 0 0 {name=l52 lab=le_n}
-T {clocked keeper, fast regeneration} 860 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 0 {name=M14 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -290 0 1 {name=l53 lab=fb_n}
-C {devices/lab_pin.sym} 840 -230 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 840 -260 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 800 -260 0 0 {name=l56 lab=y}
-T {clocked keeper, fast regeneration} 860 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -400 0 0 {name=M15 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -430 0 1 {name=l57 lab=q}
-C {devices/lab_pin.sym} 840 -370 0 1 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 840 -400 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 800 -400 0 0 {name=l60 lab=y}
-T {drives two nand3 inputs, 8 fF} 860 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -540 0 0 {name=M16 L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -570 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 840 -510 0 1 {name=l62 lab=q}
-C {devices/lab_pin.sym} 840 -540 0 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 800 -540 0 0 {name=l64 lab=y}
-T {drives two nand3 inputs, 8 fF} 860 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -680 0 0 {name=M17 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -710 0 1 {name=l65 lab=q_n}
-C {devices/lab_pin.sym} 840 -650 0 1 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 840 -680 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 800 -680 0 0 {name=l68 lab=x}
-T {drives two nand3 inputs, 8 fF} 860 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -820 0 0 {name=M18 L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -850 0 1 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 840 -790 0 1 {name=l70 lab=q_n}
-C {devices/lab_pin.sym} 840 -820 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 800 -820 0 0 {name=l72 lab=x}
-T {drives two nand3 inputs, 8 fF} 860 -800 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -80 -380 0 0 {name=p1 lab=d}
+C {devices/ipin.sym} 430 -460 0 0 {name=p2 lab=le_n}
+C {devices/opin.sym} 2680 -380 0 0 {name=p3 lab=q}
+C {devices/opin.sym} 3220 -380 0 0 {name=p4 lab=q_n}
+C {devices/iopin.sym} -220 -760 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -220 0 0 1 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -240 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {local le, two small gates} 670 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -520 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {local le, two small gates} 670 -526 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long input stage sets the hold time} 150 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -520 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long input stage sets the hold time} 150 -526 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -640 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input stack, x sees 6 fF} 1190 -646 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -520 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {clocked device next to x} 1190 -526 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -240 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clocked device next to x} 1190 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -120 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input stack, x sees 6 fF} 1190 -126 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -240 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {storage inverter, fast regeneration} 2230 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -520 0 0 {name=M10 L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {storage inverter, fast regeneration} 2230 -526 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -640 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {clocked keeper, fast regeneration} 1710 -646 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -520 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {clocked keeper, fast regeneration} 1710 -526 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -240 0 0 {name=M13 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clocked keeper, fast regeneration} 1710 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -120 0 0 {name=M14 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clocked keeper, fast regeneration} 1710 -126 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -240 0 0 {name=M15 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives two nand3 inputs, 8 fF} 2750 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -520 0 0 {name=M16 L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives two nand3 inputs, 8 fF} 2750 -526 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -240 0 0 {name=M17 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives two nand3 inputs, 8 fF} 3270 -246 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -520 0 0 {name=M18 L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives two nand3 inputs, 8 fF} 3270 -526 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 120 -380 0 0 {name=l1 sig_type=std_logic lab=dn}
+C {devices/lab_wire.sym} 820 -300 0 0 {name=l2 sig_type=std_logic lab=le}
+C {devices/lab_wire.sym} 1060 -580 0 0 {name=l3 sig_type=std_logic lab=in_p}
+C {devices/lab_wire.sym} 1060 -180 0 0 {name=l4 sig_type=std_logic lab=in_n}
+C {devices/lab_wire.sym} 1340 -380 0 0 {name=l5 sig_type=std_logic lab=x}
+C {devices/lab_wire.sym} 1580 -580 0 0 {name=l6 sig_type=std_logic lab=fb_p}
+C {devices/lab_wire.sym} 1580 -180 0 0 {name=l7 sig_type=std_logic lab=fb_n}
+C {devices/lab_wire.sym} 2380 -340 0 0 {name=l8 sig_type=std_logic lab=y}
+N -220 -760 20 -760 {lab=vdd}
+N 20 -760 130 -760 {lab=vdd}
+N 130 -760 540 -760 {lab=vdd}
+N 540 -760 650 -760 {lab=vdd}
+N 650 -760 1060 -760 {lab=vdd}
+N 1060 -760 1170 -760 {lab=vdd}
+N 1170 -760 1580 -760 {lab=vdd}
+N 1580 -760 1690 -760 {lab=vdd}
+N 1690 -760 2100 -760 {lab=vdd}
+N 2100 -760 2210 -760 {lab=vdd}
+N 2210 -760 2620 -760 {lab=vdd}
+N 2620 -760 2730 -760 {lab=vdd}
+N 2730 -760 3140 -760 {lab=vdd}
+N 3140 -760 3250 -760 {lab=vdd}
+N -220 0 20 0 {lab=vss}
+N 20 0 130 0 {lab=vss}
+N 130 0 540 0 {lab=vss}
+N 540 0 650 0 {lab=vss}
+N 650 0 1060 0 {lab=vss}
+N 1060 0 1170 0 {lab=vss}
+N 1170 0 1580 0 {lab=vss}
+N 1580 0 1690 0 {lab=vss}
+N 1690 0 2100 0 {lab=vss}
+N 2100 0 2210 0 {lab=vss}
+N 2210 0 2620 0 {lab=vss}
+N 2620 0 2730 0 {lab=vss}
+N 2730 0 3140 0 {lab=vss}
+N 3140 0 3250 0 {lab=vss}
+N 20 -550 20 -760 {lab=vdd}
+N 20 -210 20 0 {lab=vss}
+N 20 -520 130 -520 {lab=vdd}
+N 130 -760 130 -520 {lab=vdd}
+N 20 -240 130 -240 {lab=vss}
+N 130 -240 130 0 {lab=vss}
+N -20 -520 -20 -380 {lab=d}
+N -20 -380 -20 -240 {lab=d}
+N 20 -490 20 -380 {lab=dn}
+N 20 -380 20 -270 {lab=dn}
+N -80 -380 -20 -380 {lab=d}
+N 20 -380 120 -380 {lab=dn}
+N 120 -380 960 -380 {lab=dn}
+N 540 -550 540 -760 {lab=vdd}
+N 540 -210 540 0 {lab=vss}
+N 540 -520 650 -520 {lab=vdd}
+N 650 -760 650 -520 {lab=vdd}
+N 540 -240 650 -240 {lab=vss}
+N 650 -240 650 0 {lab=vss}
+N 500 -520 500 -460 {lab=le_n}
+N 500 -460 500 -240 {lab=le_n}
+N 540 -490 540 -300 {lab=le}
+N 540 -300 540 -270 {lab=le}
+N 430 -460 500 -460 {lab=le_n}
+N 500 -460 1000 -460 {lab=le_n}
+N 1000 -460 1480 -460 {lab=le_n}
+N 540 -300 820 -300 {lab=le}
+N 820 -300 1000 -300 {lab=le}
+N 1000 -300 1520 -300 {lab=le}
+N 1060 -670 1060 -760 {lab=vdd}
+N 1060 -90 1060 0 {lab=vss}
+N 1060 -640 1170 -640 {lab=vdd}
+N 1060 -520 1170 -520 {lab=vdd}
+N 1170 -760 1170 -640 {lab=vdd}
+N 1170 -640 1170 -520 {lab=vdd}
+N 1060 -240 1170 -240 {lab=vss}
+N 1060 -120 1170 -120 {lab=vss}
+N 1170 -240 1170 -120 {lab=vss}
+N 1170 -120 1170 0 {lab=vss}
+N 1060 -610 1060 -580 {lab=in_p}
+N 1060 -580 1060 -550 {lab=in_p}
+N 1060 -210 1060 -180 {lab=in_n}
+N 1060 -180 1060 -150 {lab=in_n}
+N 1060 -490 1060 -380 {lab=x}
+N 1060 -380 1060 -270 {lab=x}
+N 960 -640 960 -380 {lab=dn}
+N 960 -380 960 -120 {lab=dn}
+N 960 -640 1020 -640 {lab=dn}
+N 960 -120 1020 -120 {lab=dn}
+N 1000 -460 1000 -520 {lab=le_n}
+N 1000 -520 1020 -520 {lab=le_n}
+N 1000 -300 1000 -240 {lab=le}
+N 1000 -240 1020 -240 {lab=le}
+N 1060 -380 1340 -380 {lab=x}
+N 1340 -380 1580 -380 {lab=x}
+N 1580 -380 2060 -380 {lab=x}
+N 1580 -670 1580 -760 {lab=vdd}
+N 1580 -90 1580 0 {lab=vss}
+N 1580 -640 1690 -640 {lab=vdd}
+N 1580 -520 1690 -520 {lab=vdd}
+N 1690 -760 1690 -640 {lab=vdd}
+N 1690 -640 1690 -520 {lab=vdd}
+N 1580 -240 1690 -240 {lab=vss}
+N 1580 -120 1690 -120 {lab=vss}
+N 1690 -240 1690 -120 {lab=vss}
+N 1690 -120 1690 0 {lab=vss}
+N 1580 -610 1580 -580 {lab=fb_p}
+N 1580 -580 1580 -550 {lab=fb_p}
+N 1580 -210 1580 -180 {lab=fb_n}
+N 1580 -180 1580 -150 {lab=fb_n}
+N 1580 -490 1580 -380 {lab=x}
+N 1580 -380 1580 -270 {lab=x}
+N 1460 -640 1460 -340 {lab=y}
+N 1460 -340 1460 -120 {lab=y}
+N 1460 -640 1540 -640 {lab=y}
+N 1460 -120 1540 -120 {lab=y}
+N 1520 -300 1520 -520 {lab=le}
+N 1520 -520 1540 -520 {lab=le}
+N 1480 -460 1480 -240 {lab=le_n}
+N 1480 -240 1540 -240 {lab=le_n}
+N 2100 -550 2100 -760 {lab=vdd}
+N 2100 -210 2100 0 {lab=vss}
+N 2100 -520 2210 -520 {lab=vdd}
+N 2210 -760 2210 -520 {lab=vdd}
+N 2100 -240 2210 -240 {lab=vss}
+N 2210 -240 2210 0 {lab=vss}
+N 2060 -520 2060 -420 {lab=x}
+N 2060 -420 2060 -380 {lab=x}
+N 2060 -380 2060 -240 {lab=x}
+N 2100 -490 2100 -340 {lab=y}
+N 2100 -340 2100 -270 {lab=y}
+N 1460 -340 2100 -340 {lab=y}
+N 2100 -340 2380 -340 {lab=y}
+N 2380 -340 2580 -340 {lab=y}
+N 2620 -550 2620 -760 {lab=vdd}
+N 2620 -210 2620 0 {lab=vss}
+N 2620 -520 2730 -520 {lab=vdd}
+N 2730 -760 2730 -520 {lab=vdd}
+N 2620 -240 2730 -240 {lab=vss}
+N 2730 -240 2730 0 {lab=vss}
+N 2580 -520 2580 -340 {lab=y}
+N 2580 -340 2580 -240 {lab=y}
+N 2620 -490 2620 -380 {lab=q}
+N 2620 -380 2620 -270 {lab=q}
+N 2620 -380 2680 -380 {lab=q}
+N 2060 -420 3100 -420 {lab=x}
+N 3140 -550 3140 -760 {lab=vdd}
+N 3140 -210 3140 0 {lab=vss}
+N 3140 -520 3250 -520 {lab=vdd}
+N 3250 -760 3250 -520 {lab=vdd}
+N 3140 -240 3250 -240 {lab=vss}
+N 3250 -240 3250 0 {lab=vss}
+N 3100 -520 3100 -420 {lab=x}
+N 3100 -420 3100 -240 {lab=x}
+N 3140 -490 3140 -380 {lab=q_n}
+N 3140 -380 3140 -270 {lab=q_n}
+N 3140 -380 3220 -380 {lab=q_n}

@@ -4,26 +4,36 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 40 -40 0 0 {name=p1 lab=rbl}
-C {devices/ipin.sym} 40 -80 0 0 {name=p2 lab=pc_n}
-C {devices/ipin.sym} 40 -120 0 0 {name=p3 lab=sn}
-C {devices/iopin.sym} 40 -160 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} 40 -200 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 320 -90 0 1 {name=l2 lab=rbl}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 280 -120 0 0 {name=l4 lab=pc_n}
-T {precharge, refills rbl in about 1 ns at ss 70 C} 340 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -260 0 0 {name=M2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -290 0 1 {name=l5 lab=keeper_mid}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l6 lab=rbl}
-C {devices/lab_pin.sym} 320 -260 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 280 -260 0 0 {name=l8 lab=sn}
-T {keeper switch, small gate keeps sn fast} 340 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M3 L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l10 lab=keeper_mid}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l12 lab=vss}
-T {keeper limiter, long so the 5-sigma read wins 25x at fs} 340 -380 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 800 -100 0 0 {name=p1 lab=rbl}
+C {devices/ipin.sym} 100 -300 0 0 {name=p2 lab=pc_n}
+C {devices/ipin.sym} 800 -220 0 1 {name=p3 lab=sn}
+C {devices/iopin.sym} 100 -500 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} 800 -400 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {precharge, refills rbl in about 1 ns at ss 70 C} 240 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -220 0 1 {name=M2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper switch, small gate keeps sn fast} 740 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 1 {name=M3 L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper limiter, long so the 5-sigma read wins 25x at fs} 740 -380 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 680 -310 0 0 {name=l1 sig_type=std_logic lab=keeper_mid}
+N 100 -500 220 -500 {lab=vdd}
+N 220 -500 330 -500 {lab=vdd}
+N 330 -500 570 -500 {lab=vdd}
+N 570 -500 680 -500 {lab=vdd}
+N 220 -330 220 -500 {lab=vdd}
+N 220 -300 330 -300 {lab=vdd}
+N 330 -300 330 -500 {lab=vdd}
+N 680 -430 680 -500 {lab=vdd}
+N 680 -400 570 -400 {lab=vdd}
+N 570 -400 570 -500 {lab=vdd}
+N 680 -220 570 -220 {lab=vdd}
+N 570 -220 570 -400 {lab=vdd}
+N 680 -370 680 -310 {lab=keeper_mid}
+N 680 -310 680 -250 {lab=keeper_mid}
+N 220 -270 220 -100 {lab=rbl}
+N 220 -100 680 -100 {lab=rbl}
+N 680 -100 800 -100 {lab=rbl}
+N 680 -190 680 -100 {lab=rbl}
+N 100 -300 180 -300 {lab=pc_n}
+N 720 -220 800 -220 {lab=sn}
+N 720 -400 800 -400 {lab=vss}
