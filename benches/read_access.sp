@@ -9,7 +9,7 @@ read_access: far row, 1 after 0, 1 after 1 and 0 after 1
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time
 .option klu bypass=1
-.tran 10p 120n 0 150p
+.tran 10p 100n 0 150p
 
 .control
 set num_threads=1
@@ -17,14 +17,15 @@ run
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply / 2
 
-* reads in cycles 2 (1 after 0), 3 (1 after 1) and 5 (0 after 1); the
-* previous value comes from the reads of cycles 1, 2 and 3, and must hold
+* reads in cycles 1 (1 after 0), 2 (1 after 1) and 4 (0 after 1); the
+* previous value comes from the reads of cycles 0, 1 and 2, and must hold
 * from the rising edge that starts the read cycle's precharge, or from the
-* write of cycle 4, up to the falling edge
-compose cases values 2 3 5
+* write of cycle 3, up to the falling edge; cycle 0 reads from the
+* operating point, with no idle cycle before it
+compose cases values 1 2 4
 compose levels values 1 1 0
 compose previous values 0 1 1
-compose held_from values 2 3 4
+compose held_from values 1 2 3
 let access = 0
 let index = 0
 while index < 3

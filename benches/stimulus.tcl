@@ -161,7 +161,7 @@ stimulus checkerboard 40e-9 20.5e-9 $cycles
 # read_access: the far row holds ones and row 14 zeros from the start;
 # then a 1 after 0, a 1 after 1 and, after a write, a 0 after 1 in the far
 # row
-stimulus read_access 20e-9 10.5e-9 [list [idle] \
+stimulus read_access 20e-9 10.5e-9 [list \
     [read 14 0] [read 15 0xffff] [read 15 0xffff] [write 15 0] [read 15 0]]
 stored read_access [list [list 15 0xffff] [list 14 0]]
 

@@ -126,6 +126,11 @@ at the corner named, with ``--samples 0``. The macro runs hold the
 extracted array unless marked schematic. Where a stimulus was shortened
 afterwards (one idle cycle instead of two, and the rw50 round of reads
 before the checked one dropped), the row says which stimulus was run.
+read_access and end_of_write later lost their idle cycle too, and start
+from the operating point. With the same bounds that moved read_access at
+ss, 1.2 V, 70 C from 3.666 to 3.654 ns, and the end_of_write gaps at ff
+from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
+``--samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +142,7 @@ before the checked one dropped), the row says which stimulus was run.
      - Figure
      - Half bound
      - Figure
-   * - read_access
+   * - read_access (with its idle cycle)
      - ss, 1.2 V, 70 C
      - 150 ps
      - access_ns 3.666
@@ -155,7 +160,7 @@ before the checked one dropped), the row says which stimulus was run.
      - node_shift_mv 34.14
      - 100 ps
      - 34.63
-   * - end_of_write
+   * - end_of_write (with its idle cycle)
      - ff
      - 400 ps
      - pc_gap_ns 0.2665, latch_gap_ns 0.2821

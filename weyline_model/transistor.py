@@ -26,7 +26,7 @@ def deck(setup):
         netlists.wrap([".save", *(f"v({name})" for name in VECTORS)]),
         "* the step bound and options of the sign-off read_access deck",
         ".option klu bypass=1",
-        ".tran 10p 120n 0 150p",
+        ".tran 10p 100n 0 150p",
         "",
         ".control",
         "set num_threads=1",

@@ -66,9 +66,9 @@ class ReadCase:
     held_from: int
 
 
-# cycles 2 (1 after 0), 3 (1 after 1) and 5 (0 after 1) of the read_access
+# cycles 1 (1 after 0), 2 (1 after 1) and 4 (0 after 1) of the read_access
 # stimulus; the old value must hold from the start of cycle held_from
-READ_ACCESS_CASES = (ReadCase(2, 1, 0, 2), ReadCase(3, 1, 1, 3), ReadCase(5, 0, 1, 4))
+READ_ACCESS_CASES = (ReadCase(1, 1, 0, 1), ReadCase(2, 1, 1, 2), ReadCase(4, 0, 1, 3))
 
 
 def falling_edge(time, clock, supply, period, cycle):

@@ -69,7 +69,7 @@ def test_transistor_deck_keeps_the_sign_off_settings(tmp_path):
     setup = environment.setup_from(files(tmp_path))
     deck = transistor.deck(setup)
     assert deck.splitlines()[0].startswith("weyline model")
-    assert ".tran 10p 120n 0 150p" in deck and ".option klu bypass=1" in deck
+    assert ".tran 10p 100n 0 150p" in deck and ".option klu bypass=1" in deck
     for name in ("weyline.sp", "weyline_decoder.sp", "weyline_column.sp", "weyline_wires.sp", "macro.inc",
                  "read_access.sp", "sky130_fd_sc_hd.spice", "header.spice", "cells.spice"):
         assert any(line.startswith(".include /") and line.endswith(name) for line in deck.splitlines()), name

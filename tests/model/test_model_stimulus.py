@@ -15,12 +15,13 @@ def same(events, expected):
 def test_read_access_stimulus():
     read_access = stimulus.read(netlists.project_file(*transistor.STIMULUS))
     assert read_access.period == pytest.approx(20 * NS)
-    assert read_access.cycles == 6
+    assert read_access.cycles == 5
     assert read_access.stored == {15: 0xffff, 14: 0}
-    assert read_access.falling_edges() == pytest.approx([(k + 0.5) * 20 * NS + 0.1 * NS for k in range(6)])
+    assert read_access.falling_edges() == pytest.approx([(k + 0.5) * 20 * NS + 0.1 * NS for k in range(5)])
     events = [(time, value) for time, name, value in read_access.events if name == "we"]
-    same(events, [(0.0, 0), (80.6 * NS, 1), (100.6 * NS, 0)])
-    assert read_access.initial("addr3") == 0
+    same(events, [(0.0, 0), (60.6 * NS, 1), (80.6 * NS, 0)])
+    assert read_access.initial("addr3") == 1
+    assert read_access.initial("addr0") == 0
 
 
 TEXT = """* a stimulus

@@ -44,23 +44,23 @@ def test_settled_mean_refuses_a_moving_signal():
 def bench_waves(access1, access0, dip=False, hold_broken=False, wrong=False):
     """Clock and one dout of the read_access stimulus, 20 ns cycles with the falling edge at 10.1 ns."""
     period = 20 * NS
-    time = np.linspace(0, 6 * period, 12001)
+    time = np.linspace(0, 5 * period, 10001)
     points = [(0.0, SUPPLY)]
-    for cycle in range(6):
+    for cycle in range(5):
         if cycle:
             points += [(cycle * period, 0.0), (cycle * period + 0.2 * NS, SUPPLY)]
         points += [((cycle + 0.5) * period, SUPPLY), ((cycle + 0.5) * period + 0.2 * NS, 0.0)]
     clock = np.interp(time, *zip(*points))
     edge = lambda cycle: (cycle + 0.5) * period + 0.1 * NS
     dout = np.zeros_like(time)
-    dout += ramp(time, edge(2) + access1 - 0.05 * NS, 0.1 * NS, 0, SUPPLY)
-    dout -= ramp(time, edge(5) + access0 - 0.05 * NS, 0.1 * NS, 0, SUPPLY)
+    dout += ramp(time, edge(1) + access1 - 0.05 * NS, 0.1 * NS, 0, SUPPLY)
+    dout -= ramp(time, edge(4) + access0 - 0.05 * NS, 0.1 * NS, 0, SUPPLY)
     if dip:
-        dout -= ramp(time, edge(3) + 0.3 * NS, 0.1 * NS, 0, SUPPLY) - ramp(time, edge(3) + 0.9 * NS, 0.1 * NS, 0, SUPPLY)
+        dout -= ramp(time, edge(2) + 0.3 * NS, 0.1 * NS, 0, SUPPLY) - ramp(time, edge(2) + 0.9 * NS, 0.1 * NS, 0, SUPPLY)
     if hold_broken:
-        dout -= ramp(time, edge(5) - 2 * NS, 0.1 * NS, 0, SUPPLY) - ramp(time, edge(5) - 1 * NS, 0.1 * NS, 0, SUPPLY)
+        dout -= ramp(time, edge(4) - 2 * NS, 0.1 * NS, 0, SUPPLY) - ramp(time, edge(4) - 1 * NS, 0.1 * NS, 0, SUPPLY)
     if wrong:
-        dout += ramp(time, edge(5) + 3 * NS, 0.1 * NS, 0, SUPPLY)
+        dout += ramp(time, edge(4) + 3 * NS, 0.1 * NS, 0, SUPPLY)
     return time, clock, dout, period
 
 
@@ -68,24 +68,24 @@ def test_access_is_the_last_crossing_after_the_edge():
     time, clock, dout, period = bench_waves(1.2 * NS, 0.8 * NS, dip=True)
     delays, notes = waves.access_times(time, clock, [dout], SUPPLY, period)
     assert notes == []
-    assert delays[2, 0] == pytest.approx(1.2 * NS, abs=2e-12)
-    assert delays[3, 0] == pytest.approx(0.95 * NS, abs=2e-12)
-    assert delays[5, 0] == pytest.approx(0.8 * NS, abs=2e-12)
+    assert delays[1, 0] == pytest.approx(1.2 * NS, abs=2e-12)
+    assert delays[2, 0] == pytest.approx(0.95 * NS, abs=2e-12)
+    assert delays[4, 0] == pytest.approx(0.8 * NS, abs=2e-12)
     assert waves.worst_by_level(delays) == pytest.approx({1: 1.2 * NS, 0: 0.8 * NS}, abs=2e-12)
 
 
 def test_one_after_one_with_no_dip_counts_zero():
     time, clock, dout, period = bench_waves(1.2 * NS, 0.8 * NS)
     delays, _ = waves.access_times(time, clock, [dout], SUPPLY, period)
-    assert delays[3, 0] == 0.0
+    assert delays[2, 0] == 0.0
 
 
 @pytest.mark.parametrize("broken", ["hold_broken", "wrong"])
 def test_bit_that_is_not_timed_counts_a_whole_period(broken):
     time, clock, dout, period = bench_waves(1.2 * NS, 0.8 * NS, **{broken: True})
     delays, notes = waves.access_times(time, clock, [dout], SUPPLY, period)
-    assert delays[5, 0] == period
-    assert len(notes) == 1 and "cycle 5" in notes[0]
+    assert delays[4, 0] == period
+    assert len(notes) == 1 and "cycle 4" in notes[0]
 
 
 def test_no_falling_edge_fails():
