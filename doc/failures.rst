@@ -210,10 +210,10 @@ from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
      - 0.005332
    * - factorial, read deck
      - fs, 70 C
+     - 20 ps
+     - read_margin_ns 0.9811
      - 10 ps
-     - read_margin_ns 0.9803
-     - 5 ps
-     - 0.9802
+     - 0.9803, and 0.9802 at 5 ps
 
 The end_of_write gaps are a quarter of a nanosecond, and with the default
 tolerances they still moved by 4 to 7% between bounds of 50 and 25 ps, so

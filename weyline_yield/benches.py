@@ -33,7 +33,7 @@ TRIP_STEP = 0.002
 READ_START = 0.1e-9
 READ_EDGE = 0.1e-9
 READ_WINDOW = 3e-9
-READ_STEP = 10e-12
+READ_STEP = 20e-12
 # a long window at a low supply coarsens the step, to stay clear of the point limit
 READ_WINDOW_STEPS = 400
 
