@@ -10,7 +10,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells netlists layout test clean
+.PHONY: all cells netlists layout layout-png plots shmoo test clean
 
 all: cells netlists
 	signoff sim $(CONFIG) rw50 --corner tt
@@ -40,6 +40,10 @@ layout:
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/picture.py build/layout/weyline_array.gds \
 		doc/weyline_array.png doc/weyline_bitcell_layout.png
+
+# the datasheet plots and their records in doc/ are committed; this rule redraws them
+plots: cells netlists layout
+	$(PYTHON) doc/plots.py
 
 # the array's own configuration first, then the macro's
 test: cells netlists layout

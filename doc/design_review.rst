@@ -68,7 +68,8 @@ Serious findings
      - serious
      - The model takes clock to wl_en and rd_en from the control block
        with real loads and is compared for both data values.
-     - Open: the model is not built yet (``model_agreement`` is pending).
+     - ``model_agreement`` at tt and ``model_access`` at ss, 1.2 V, 70 C,
+       each on the worse of a read of 1 and of 0.
    * - 7
      - A Vmin search by bisection needed 36 to 54 minutes.
      - serious
@@ -118,9 +119,10 @@ Minor findings
    * - 12
      - No kit Liberty reaches 1.2 V for the self-test sequencer.
      - minor
-     - The flow times it at ss_n40C_1v28 and ff_n40C_1v95, and the
-       datasheet says the 1.2 V interface is judged in simulation alone.
-     - Open: the sequencer is not built yet.
+     - The flow times it at ss_n40C_1v28 and ff_n40C_1v95. The datasheet
+       says the sequencer is not judged at 1.2 V (item 23).
+     - ``bist_setup_slack``, ``bist_hold_slack`` and ``bist_route`` from
+       ``bist_flow``, and the datasheet's self-test section.
 
 Second review of the plan
 -------------------------
@@ -264,16 +266,16 @@ cell-level benches of the schematic.
      - No bench runs the sequencer's gates below the kit's lowest
        Liberty voltage, yet the plan claimed it judged at 1.2 V.
      - serious
-     - The datasheet will say plainly that the sequencer at 1.2 V is not
+     - The datasheet says plainly that the sequencer at 1.2 V is not
        judged.
-     - Open: the sequencer and the datasheet are not built yet.
+     - The datasheet's self-test section.
    * - 24
      - dout can swing to the other rail when a 1 is read after a 1.
      - minor
-     - The datasheet will give the output hold time and the window in
-       which dout may change.
-     - ``read_access`` times the 1 after 1. Open: the datasheet is not
-       built yet.
+     - The datasheet gives the output hold time and the window in which
+       dout may change, and the model drives dout unknown in it.
+     - ``read_access`` times the 1 after 1, and the datasheet's timing
+       table gives the output hold from the model's block runs.
    * - 25
      - The layout fault cannot be judged in a configuration of kind
        models, which has no LVS.
@@ -284,9 +286,9 @@ cell-level benches of the schematic.
      - The sequencer's bench has no corner, so it cannot take the model's
        parameters from another bench.
      - minor
-     - It will rerun the model's block simulations at tt in its own
-       folder.
-     - Open: the sequencer is not built yet.
+     - It reruns the model's block simulations at tt in its own folder.
+     - ``bist_bench``, whose bench characterises the model itself before
+       it runs.
    * - 27
      - The first lines of the address alias patch misstated which
        addresses share rows.
@@ -294,3 +296,52 @@ cell-level benches of the schematic.
      - Corrected: addresses 4 to 7 share rows 12 to 15 with addresses 12
        to 15, and 8 to 11 share rows 0 to 3 with addresses 0 to 3.
      - Fault ``address_alias``.
+
+Review of the model and the self-test
+-------------------------------------
+
+The model, the sequencer and its flow were read against the plan with
+their first runs (``signoff sim`` of the benches model, bist, bist_reset
+and bist_flow at tt, and of model at ss, 1.2 V, 70 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 28
+     - The sequencer compared dout in the cycle that captured it. With
+       dout valid 8 ns after the falling edge, the compare had 2 ns, and
+       the flow gave -5.5 ns of setup slack at ss_n40C_1v28.
+     - serious
+     - dout goes straight into flops at the rising edge, and the compare
+       with the expected word takes the next cycle. A test takes one
+       cycle more.
+     - ``bist_setup_slack`` (0.586 ns in the first run after the fix).
+   * - 29
+     - The model's RWL delay ended at half supply, but the bitline
+       equation assumes the read buffer's full current, so the model read
+       6.6% fast at tt (1.103 against 1.181 ns).
+     - minor
+     - t_row ends when the far row's RWL reaches 0.9 vdd.
+     - ``model_agreement``.
+   * - 30
+     - The keeper limiter slip moves the model's keeper current 2.5 to
+       3.2 times, but its read access by only 0.4 to 1.1%, because the
+       read current is 12 to 30 times larger, so no model row fails under
+       it.
+     - minor
+     - None. The slip keeps its one entry, on ``keeper_ratio``, and its
+       model figures are recorded in doc/failures.rst.
+     - Open: listed in ``signoff/pending`` as keeper_model_fault.
+   * - 31
+     - Icarus read a concatenation of the sequencer's outputs with fail
+       unknown as all zeros, so an unknown output could pass the reset
+       test.
+     - minor
+     - The reset test and the bench check each output on its own.
+     - ``bist_reset``.

@@ -271,3 +271,97 @@ minutes of user time for the whole of CI). The budget of 150 is therefore
 met in one run and missed by 8 minutes in the other, and has no margin.
 What is left to cut is coverage (corners, samples or rows), which was not
 done. CI prints the time of every run and the total.
+
+Sequencer compare that missed setup
+-----------------------------------
+
+The first sequencer compared dout with the expected word at the rising
+edge that ends the read. The flow takes dout as valid 8 ns after the
+falling edge, the limit of the read access, which left the 16-bit compare
+and the fail flop 2 ns at 50 MHz, and the flow gave -5.46 ns of setup
+slack at ss_n40C_1v28 (a ``signoff sim`` run of bist_flow). dout now goes
+straight into sixteen flops at that edge, and the compare with the
+expected word, delayed by one register, takes the next cycle. The setup
+slack is then 0.586 ns, and a test takes 802 rising edges instead of 801.
+
+Detailed routing that ran for 20 CPU minutes
+--------------------------------------------
+
+Without a core margin the router spent 27 iterations on six spacing
+violations between the power ring and pins on met3 at the die edge, and
+the flow took 20.6 CPU minutes. With CORE_MARGIN of 4 um the route
+closes in 4 iterations and the whole flow takes under 2 CPU minutes.
+That is one design and one run, not a rule.
+
+Model read access 6.6% fast
+---------------------------
+
+The model's row delay first ended when the far row's RWL crossed half
+supply. The bitline equation assumes the read buffer's full current,
+which flows only once RWL is near vdd, so the model read a 1 at tt in
+1.103 ns against the transistors' 1.181 ns. t_row now ends at 0.9 vdd,
+and the model reads 1.197 ns.
+
+Model block decks slow to expand
+--------------------------------
+
+The model's block decks at first ran with ngspice's defaults. Expanding a
+deck of 1,250 transistors then took 52 s instead of 3.4 s, because the
+kit's models are written for HSPICE compatibility mode. Every deck that
+the model bench runs now has a start-up file in its own folder with the
+settings that the sign-off tool gives its own runs.
+
+Keeper limiter slip seen by the model
+-------------------------------------
+
+The planted slip keeper_limiter_short (the keeper limiter 0.15 um long
+instead of 1.5 um) takes keeper_ratio from 27.0 to 8.36 at fs, 1.2 V,
+70 C, which the row catches. The model bench was run with the slip applied
+to a copy of the tree (``signoff sim`` of bench model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - i_keeper, without and with the slip
+     - model read access, without and with
+     - transistors' read access with the slip
+   * - tt, 1.8 V, 25 C
+     - 5.42 and 13.66 uA
+     - 1.197 and 1.202 ns
+     - 1.183 ns
+   * - ss, 1.2 V, 70 C
+     - 0.71 and 2.29 uA
+     - 3.625 and 3.666 ns
+     - 3.676 ns
+
+The keeper current moves 2.5 to 3.2 times, but the read access only 0.4
+to 1.1%, because the nominal read current is 12 to 30 times the slipped
+keeper's. The model follows the transistors (1.202 against 1.183 ns, and
+3.666 against 3.676 ns), so model_agreement does not fail, and neither
+does model_access. No model row fails under the slip, so it has no second
+fault entry.
+
+Cost of the whole sign-off with the model and the sequencer
+-----------------------------------------------------------
+
+The model bench at tt and ss (about 3.5 CPU minutes each), the sequencer's
+bench, reset test and flow (about 4), and the counter fault (about 1.5)
+added about 12.5 CPU minutes to a run that had already taken 140 and 158.
+Cost was cut again, and no row, corner or sample was dropped:
+
+- read_access and end_of_write lost their idle first cycle and start from
+  the operating point (a sixth and two sevenths of their simulated time);
+- the three benches whose figure is a bit count (checkerboard,
+  write_after_idle, input_hold) trust the truncation error estimate
+  further, trtol 20 for ngspice's 7. At tt the checkerboard then took
+  4543 time points and 22871 iterations instead of 6297 and 29016, and
+  still read 512 bits right;
+- the sampler's read deck runs at a 20 ps bound instead of 10 ps, which
+  moved read_margin by 0.1%.
+
+The looser trtol moved the supply current of rw50 by 2.3% (0.10758 to
+0.11005 mA at tt), over the 2% that a step may move a judged figure, so
+rw50 keeps the default. Device bypass and the method were tried as well:
+Gear integration took 9210 time points for the checkerboard at tt, half
+as many again as the trapezoidal rule.
