@@ -208,6 +208,18 @@ from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
      - array_ua 0.005332
      - 0.1 ns
      - 0.005332
+   * - model, block deck (half bound by ``characterise --step-scale 0.5``)
+     - tt
+     - 25 ps
+     - t_clk_wl 0.3473 ns, the largest move of any parameter
+     - 12.5 ps
+     - 0.49% lower
+   * - model, block deck (the same)
+     - ss, 1.2 V, 70 C
+     - 84 ps
+     - t_clk_wl 0.9229 ns, the largest move of any parameter
+     - 42 ps
+     - 1.19% lower
    * - factorial, read deck
      - fs, 70 C
      - 20 ps

@@ -82,19 +82,19 @@ array in that run. The pictures in doc/ are drawn from the built GDS by
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on a clean clone. Two such runs of the
-same tree took 140.0 and 158.3 CPU minutes for both configurations (30
-and 35 minutes on 8 cores) and gave the same figures. Each macro bench (checkerboard, rw50, read_access,
-disturb, end_of_write, input_hold, write_after_idle) and the leakage bench
-simulate the extracted array (Magic, capacitance only) inside schematic
-periphery with estimated wire loads on its control lines. The keeper and
-the factorial sampler are cell-level benches of the schematic. signoff
-labels every row of this configuration "met on the schematic", because
-the configuration is of kind models, but its `netlists/weyline_array.spice`
-is the extraction. The real-number model does not exist yet. Corners are
-tt (1.8 V, 25 C), ss (1.2 V, 0 C), ff (1.8 V, 70 C), sf (1.2 V, 0 C) and fs
-(1.2 V, 70 C); a row's own supply or temperature overrides them where
-shown.
+signoff/weyline.toml`, as CI ran it on a clean clone (@@ci_run@@). Each
+macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
+input_hold, write_after_idle), the leakage bench and the transistor run of
+the model bench simulate the extracted array (Magic, capacitance only)
+inside schematic periphery with estimated wire loads on its control lines.
+The keeper and the factorial sampler are cell-level benches of the
+schematic. The model bench takes the model's parameters from block
+simulations with the extracted array as their load, and runs the model in
+Icarus. signoff labels every row of this configuration "met on the
+schematic", because the configuration is of kind models, but its
+`netlists/weyline_array.spice` is the extraction. Corners are tt (1.8 V,
+25 C), ss (1.2 V, 0 C), ff (1.8 V, 70 C), sf (1.2 V, 0 C) and fs (1.2 V,
+70 C); a row's own supply or temperature overrides them where shown.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -107,8 +107,12 @@ shown.
 | leakage: array and bitline periphery | at most 2 uA | 0.976 uA | ff | leakage | extracted array |
 | supply_current at 50 MHz | at most 0.5 mA | 0.108 mA | tt | rw50 | extracted array |
 | vmin (stretch): supply for 99% yield of 4 kbit | at most 1.0 V | 0.8 V, a bound | tt | vmin | schematic |
-| model_agreement | at most 15% | not built | tt | | model |
-| March self-test rows | | not built | | | |
+| model_agreement: model read access against the transistors, worse of 1 and 0 | at most 15% | @@model_agreement@@ | tt | model | model against extracted array |
+| bist_bench: wrong verdicts of the self-test on a good and three faulty memories | at most 0 | @@bist@@ | tt | bist | model |
+| bist_reset: unknown outputs after reset | at most 0 | @@reset@@ | | bist_reset | Icarus, RTL |
+| bist_setup_slack at 50 MHz, 5% derate | at least 0 ns | @@setup@@ | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
+| bist_hold_slack, 5% derate | at least 0 ns | @@hold@@ | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
+| bist_route: violations after detailed routing | at most 0 | @@route@@ | | bist_flow | OpenROAD |
 
 The project's own rows, from the same run:
 
@@ -126,6 +130,7 @@ The project's own rows, from the same run:
 | keeper_hold: RBL above the trip point, clock stopped, selected cell storing 0 | at least 0 mV | 685 mV | sf, 70 C | keeper |
 | read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 0.93 ns | ss, 1.2 V, 70 C | factorial |
 | cell_yield: 4-kbit yield by the Poisson formula | at least 99% | 100% | every corner | factorial |
+| model_access: the model's own read access | at most 8 ns | @@model_access@@ | ss, 1.2 V, 70 C | model |
 
 The zero-margin radii of the cell lie between 25 and 55 sigma, far
 beyond the range over which the kit's mismatch model was fitted, so the
@@ -138,33 +143,48 @@ worst of three stored patterns (fifteen rows of 0 against write bitlines
 left at 1 leak most). The read access is slower cold, which the project
 row read_access_cold holds to the same limit.
 
-Three planted faults are each caught in these runs: `address_alias`
+Four planted faults are each caught in these runs: `address_alias`
 (addr2 fed to the decoder's addr3 input) fails function_tt,
 `keeper_limiter_short` (the keeper limiter 0.15 um long instead of 1.5 um)
-takes keeper_ratio from 27.0 to 8.4, and `array_cross_coupled_break` (one
+takes keeper_ratio from 27.0 to @@keeper_fault@@, `array_cross_coupled_break` (one
 cell's q strap cut in the layout script) fails LVS in the array's own
-configuration. Design failures met on the way, and the step-halving runs
-behind every transient bench, are in doc/failures.rst, and doc/crossings.rst
-records each block's bench at the crossings of supply, temperature and
-process that the locked corners leave out.
+configuration, and `march_counter_short` (the sequencer's address counter
+ending at word 14) fails bist_bench. The keeper slip also moves the
+model's keeper current about threefold, but its read access by only 0.4 to
+1.1%, so no model row fails under it. That second fault entry is missing
+and stands in `signoff/pending`. Design failures met on the way, and the
+step-halving runs behind every transient bench, are in doc/failures.rst,
+and doc/crossings.rst records each block's bench at the crossings of
+supply, temperature and process that the locked corners leave out.
+
+The datasheet, doc/datasheet.rst, gives the ports, timing, self-test and
+electrical figures with the run behind each. Its plots are drawn by
+`doc/plots.py` (`make plots`) from runs recorded in doc/records/. `make
+shmoo` runs the model bench at tt, ss and ff over supply, and then the
+model over clock period, and writes doc/shmoo.rst and doc/shmoo.csv, pass
+and fail.
 
 ## Building and testing
 
 `make` netlists the schematics, rewrites the generated netlists and
 stimuli, and runs the main job, the typical-corner `rw50` bench, printing
 its figures. `make layout` draws the array into `build/layout/`. `make
-test` is the test command: it runs the sampler's tests and the whole
-sign-off of both configurations, `signoff run signoff/weyline_array.toml`
-and `signoff run signoff/weyline.toml`. CI prints the time of every run
-and their total in CPU minutes.
+test` is the test command: it runs the project's own tests (the sampler,
+the model bench, the self-test runners, the flow script's parsing and the
+plots) and the whole sign-off of both configurations, `signoff run
+signoff/weyline_array.toml` and `signoff run signoff/weyline.toml`. CI
+prints the time of every run and their total in CPU minutes. `make plots`
+and `make shmoo` are longer records, outside CI.
 
 The project needs these tools on the machine: xschem, ngspice, Magic,
-netgen, KLayout, Tcl, Python 3 with NumPy and pytest, GNU make, the SKY130
-PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every
-row of the specification at its corners and the drawn array's DRC and LVS.
-Only a run whose last line is `SIGNOFF PASS` is signed off. Rows, cells and
-faults that are not met or not built yet are listed in `signoff/pending`,
-and while any stands the verdict is at best `SIGNOFF OPEN`.
+netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`
+with its yosys and OpenROAD, Tcl, Python 3 with NumPy, pytest and
+Matplotlib, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off tool, which judges every row of the specification at its corners
+and the drawn array's DRC and LVS. Only a run whose last line is `SIGNOFF
+PASS` is signed off. Rows, cells and faults that are not met or not built
+yet are listed in `signoff/pending`, and while any stands the verdict is at
+best `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
@@ -173,8 +193,12 @@ and while any stands the verdict is at best `SIGNOFF OPEN`.
 | cells | leaf cells as xschem schematics, one block a file |
 | netlist | the SPICE levels above them; `weyline.tcl` writes the array, column, wire and macro netlists |
 | layout | the Magic Tcl script that draws the array, and the script that draws its pictures |
-| benches | ngspice testbenches; `stimulus.tcl` writes their input waveforms into `benches/stimulus` |
+| benches | ngspice testbenches, with `stimulus.tcl`, which writes their input waveforms into `benches/stimulus`, and the self-test's Icarus testbenches and runners in `benches/bist` |
 | weyline_yield | the factorial yield sampler |
-| tests | the sampler's tests, their inputs, and planted faults |
+| model | the real-number SystemVerilog model, and the shmoo script |
+| weyline_model | the model bench: block simulations, the transistors' read access, and the model's run in Icarus |
+| rtl | the March C- self-test sequencer |
+| flow | the sequencer's OpenROAD flow script, configuration and constraints |
+| tests | the project's tests, their inputs, and planted faults |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
-| doc | design review, design failures, crossing runs, and pictures of the layout |
+| doc | datasheet, shmoo, design review, design failures, crossing runs, plots and their records, pictures of the layout |
