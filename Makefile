@@ -45,6 +45,10 @@ layout-png: layout
 plots: cells netlists layout
 	$(PYTHON) doc/plots.py
 
+# the model over supply and clock period at tt, ss and ff, about 30 cpu minutes
+shmoo:
+	$(PYTHON) model/shmoo.py
+
 # the array's own configuration first, then the macro's
 test: cells netlists layout
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,530 @@
+Weyline 16 x 16 SRAM macro
+==========================
+
+Weyline is a 256-bit single-port static RAM of 16 words of 16 bits for the
+data memory of a microcontroller, built in SKY130 from nfet_01v8 and
+pfet_01v8 transistors. It runs from 1.2 V to 1.8 V and 0 to 70 C with no
+trim. Each bit is an 8T cell, a 6T core sized for writing and a
+two-transistor read buffer on a single-ended read bitline, so a read never
+loads the stored nodes and read stability equals hold stability. Sixteen
+macros make a 4-kbit memory.
+
+A word is one row of the array. A static NAND-NOR decoder selects it, PMOS
+devices precharge the read bitlines, a cross-coupled driver sets the write
+bitlines of every column, and a skewed inverter senses each read bitline
+into an output latch. One clock times the macro. The read bitlines are
+precharged while the clock is high, and the selected wordline fires while
+it is low.
+
+Figures in this manual come from three kinds of run, and each says which:
+
+- extracted: ngspice on the macro whose 16 x 16 array is Magic's
+  capacitance extraction of the drawn layout, inside schematic periphery;
+- schematic: ngspice on the cell-level schematics (the factorial sampler
+  and the keeper bench);
+- model: the real-number SystemVerilog model in Icarus, with parameters
+  from block simulations at the same corner.
+
+The sign-off runs are ``signoff run signoff/weyline.toml`` (the macro) and
+``signoff run signoff/weyline_array.toml`` (the drawn array), as CI runs
+them. In this kit's parameter files fs is the slow-nfet, fast-pfet corner
+and sf the reverse. A row of the specification may move a corner to its own
+supply or temperature, which the figure then names.
+
+.. list-table:: Corners of the sign-off run
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - typical
+     - 1.8 V
+     - 25 C
+   * - ss
+     - slow nfet, slow pfet
+     - 1.2 V
+     - 0 C
+   * - ff
+     - fast nfet, fast pfet
+     - 1.8 V
+     - 70 C
+   * - sf
+     - fast nfet, slow pfet
+     - 1.2 V
+     - 0 C
+   * - fs
+     - slow nfet, fast pfet
+     - 1.2 V
+     - 70 C
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - clock; high: precharge, input latches open; low: access
+   * - en
+     - in
+     - access enable; a cycle with en low fires no wordline and holds dout
+   * - we
+     - in
+     - 1 writes the addressed word, 0 reads it
+   * - addr[3:0]
+     - in
+     - word address
+   * - din[15:0]
+     - in
+     - write data
+   * - dout[15:0]
+     - out
+     - read data, held through write and idle cycles
+   * - vdd, vss
+     - supply
+     - 1.2 V to 1.8 V, and ground
+
+Every input is captured at the falling edge of clk. A bench drives each
+input through 500 ohm with 0.2 ns edges, and loads each dout with a
+sky130_fd_sc_hd__inv_1 input and 20 fF of wire. The figures below hold for
+those loads.
+
+Operation
+---------
+
+While clk is high, the read bitlines are precharged to vdd and the input
+latches are open. At the falling edge the latches close, precharge stops,
+and the decoder raises the selected wordline. In a write cycle the write
+drivers of all sixteen columns pull one write bitline of each pair low
+before the write wordline (WWL) rises, so the whole word is written. In a
+read cycle the read wordline (RWL) rises, each cell that stores 1
+discharges its read bitline through its read buffer, the skewed inverter
+trips, and the open output latch passes the value to dout. At the rising
+edge the wordlines fall. A replica row, built from the gates of a real row
+and loaded like a write wordline, holds precharge and the input latches off
+until it has seen its own wordline fall, so no address or we change can
+reach a row that is still selected.
+
+A cycle with en low fires no wordline and leaves dout as it was. dout also
+holds its value through write cycles. The write bitlines have no
+precharge, and between writes the drivers hold only the high one, so after
+a long idle both may sit near vdd. A write after such an idle still writes
+its row and leaves every other row as it was (the project row
+write_after_idle).
+
+.. code-block:: text
+
+   write cycle
+
+   clk      ‾‾‾‾‾‾‾‾‾‾\________________/‾‾‾‾‾‾‾‾‾‾
+   en, we   ==X=== valid =======X===============     captured at the falling edge
+   addr     ==X=== valid =======X===============
+   din      ==X=== valid =======X===============
+   WWL      ___________/‾‾‾‾‾‾‾‾‾‾‾\____________     selected row only
+   dout     ====================================     held
+
+   read cycle
+
+   clk      ‾‾‾‾‾‾‾‾‾‾\________________/‾‾‾‾‾‾‾‾‾‾
+   en       ==X=== valid =======X===============
+   we       ==X=== 0 ===========X===============
+   addr     ==X=== valid =======X===============
+   RWL      ____________/‾‾‾‾‾‾‾‾‾‾\____________
+   dout     ==== old ====XXXXXXX==== new =======     valid from the read access time
+                         |      |
+                 output hold    read access
+
+Timing
+------
+
+Every time is taken from the falling edge of clk at vdd/2 to the crossing
+of vdd/2 by the signal named.
+
+.. list-table:: Timing
+   :header-rows: 1
+   :widths: 30 22 24 24
+
+   * - Parameter
+     - Value
+     - Where
+     - Source
+   * - input setup before the falling edge
+     - half a period less 0.7 ns, as run
+     - every bench
+     - extracted
+   * - input hold after the falling edge
+     - 0.2 ns
+     - ss, 1.2 V, 0 C and ff, 1.8 V, 70 C
+     - extracted, input_hold
+   * - read access, worst bit, 1 or 0
+     - 3.78 ns (limit 8 ns)
+     - ss, 1.2 V, 70 C, worst of 10 mismatch samples
+     - extracted, read_access
+   * - read access at the cold end
+     - 4.70 ns
+     - ss, 1.2 V, 0 C, worst of 10 mismatch samples
+     - extracted, read_access
+   * - read access at the typical corner
+     - @@tt_access@@
+     - tt, 1.8 V, 25 C
+     - extracted, model bench
+   * - output hold (dout still holds its old value)
+     - @@out_hold@@
+     - @@out_hold_where@@
+     - model, block runs
+   * - shortest clock period
+     - @@period@@
+     - @@period_where@@
+     - model, shmoo
+
+The sign-off benches drive every input from 0.5 ns after the rising edge,
+so the setup that they show is half a clock period less the 0.2 ns edge
+and that 0.5 ns. A shorter setup was not characterised. The hold time is
+held by the project row input_hold, in which every input changes 0.2 ns
+after the falling edge and every word still writes and reads right.
+
+dout holds its old value until the output hold time after the falling edge
+of a read cycle, may change between then and the read access time, and is
+valid from the read access time until the next read. In a 1 read after a 1
+it can fall to 0 for a moment in that window, because the output latch
+opens before the read bitline has fallen. A user must sample dout only
+after the read access time, for example at the next rising edge.
+
+A read needs the low phase to cover the read access and a write needs it
+to cover the wordline and the cell's flip. The high phase must cover the
+precharge of the read bitlines and the replica's release of the latches.
+The shmoo (doc/shmoo.rst) gives the shortest passing period of the model
+at each corner and supply.
+
+.. figure:: read_access_supply.png
+
+   Read access against supply at tt, ss and ff (extracted, nominal, no
+   mismatch samples).
+
+Cell margins and yield
+----------------------
+
+The cell's margins are taken at 1.2 V, the lowest supply, at every process
+corner and at 0 and 70 C, with the stratified factorial method. For hold
+and write the six devices of the 6T core are shifted in threshold. Every
+combination of -1, 0 and +1 for each device (728 points) is scaled so that
+the length of the vector of shifts, in units of each device's own
+mismatch sigma from the kit's formula, is 5. For read the two devices of
+the read buffer are shifted the same way (8 points). The worst point sets
+each margin.
+
+- Hold margin is the side of the largest square in the smaller lobe of the
+  butterfly, with WWL low and both write bitlines at vdd.
+- Write margin is the write bitline voltage at which the cell flips as WBL
+  falls from vdd with WWL and WBLB at vdd, in both data directions.
+- Read margin is the read bitline's fall budget at that supply less the
+  time that the read buffer takes to discharge RBL to the sense trip
+  point, against the keeper and fifteen leaking cells.
+
+The sigma at which a mode's worst margin reaches zero gives its fail
+fraction, counting its mirror regions, and the Poisson formula
+Y = exp(-N p) with N = 4096 turns the sum into the yield of a 4-kbit
+memory.
+
+.. list-table:: Cell margins at 1.2 V and 5 sigma (schematic, factorial bench of the sign-off run)
+   :header-rows: 1
+   :widths: 30 14 16 24
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - hold margin
+     - 200 mV
+     - 337.9 mV
+     - sf, 0 C
+   * - write margin
+     - 100 mV
+     - 310.2 mV
+     - fs, 0 C
+   * - read margin
+     - 0 ns
+     - 0.93 ns
+     - ss, 70 C
+   * - 4-kbit yield
+     - 99%
+     - 100%
+     - every corner
+   * - factorial Vmin for 99% of 4 kbit, tt
+     - 1.0 V (stretch)
+     - 0.8 V or lower, a bound
+     - tt, 25 C
+
+The zero-margin radii lie between 25 and 55 sigma, far outside the range
+over which the kit's mismatch model was fitted, so the yield figure says
+only that no mode comes near failing at 5 sigma. The factorial Vmin holds
+every mode at 4.90 sigma, the radius at which three tied modes would give
+99% yield. A mode that dominates needs only 4.71 sigma, so this Vmin is a
+bound that errs high. Every mode still had a positive margin at 0.8 V, the
+lowest supply swept, which is therefore given as the bound.
+
+.. figure:: butterfly.png
+
+   Butterfly of the worst 5-sigma hold point at 1.2 V, with the largest
+   square in its smaller lobe (schematic).
+
+.. figure:: write_margin.png
+
+   Flip of the worst 5-sigma write point at 1.2 V as the write bitline
+   falls (schematic).
+
+Read path margins
+-----------------
+
+The keeper that holds a read bitline against leakage is gated by the sense
+output and limited by a long series device. Against the read buffer at its
+5-sigma point it takes a small share of the read current, and with the
+clock stopped low it holds the bitline of a selected cell that stores 0
+above the trip point against sixteen leaking cells.
+
+.. list-table:: Keeper (schematic, keeper bench of the sign-off run)
+   :header-rows: 1
+   :widths: 40 12 12 26
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - read current of the 5-sigma read buffer over the keeper current
+     - 10
+     - 27.0
+     - fs, 1.2 V, 70 C
+   * - read bitline above the trip point, clock stopped low
+     - 0 mV
+     - 685 mV
+     - sf, 1.2 V, 70 C
+
+During a read the stored nodes of the selected row move by at most 34.1 mV
+at ff, 1.8 V, 70 C and 31.5 mV at 0 C (extracted, disturb bench), against a
+limit of 50 mV, because the read buffer is the only path from the read
+bitline to the cell.
+
+Electrical figures
+------------------
+
+.. list-table:: Supply and leakage (extracted, sign-off run)
+   :header-rows: 1
+   :widths: 40 12 14 24
+
+   * - Figure
+     - Limit
+     - Value
+     - Where
+   * - supply current, alternating writes and reads of all 16 words at 50 MHz
+     - 0.5 mA
+     - 0.108 mA
+     - tt, 1.8 V, 25 C
+   * - array leakage with its bitlines and column periphery, clock high, no access
+     - 2 uA
+     - 0.976 uA
+     - ff, 1.8 V, 70 C
+   * - drawn array alone, every wordline low, every bitline at vdd
+     - 2 uA
+     - 0.0053 uA
+     - ff, 1.8 V, 70 C
+
+The leakage figure is the worst of three stored patterns. Fifteen rows of
+0 against write bitlines left at 1 leak most. It includes the column
+periphery on the bitlines (sixteen din latches, write drivers, precharge
+devices and sense stages), which leaks far more than the drawn array
+alone.
+
+Area
+----
+
+The drawn core is the 16 x 16 array, written by a Magic Tcl script under
+the kit's ordinary logic rules. It passes the kit's KLayout DRC deck and
+Magic's full rules with no error and matches its schematic in LVS (2048
+devices), in ``signoff run signoff/weyline_array.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - bit cell
+     - 4.66 um x 3.535 um (16.5 um2)
+   * - array outline
+     - 76.06 um x 57.33 um
+   * - array area
+     - 4360.5 um2, 17.0 um2 a bit
+   * - extracted wiring capacitance of the array
+     - 1585 fF
+
+The periphery (decoder, control, column circuits) is not drawn, so the
+macro's area is not given.
+
+.. figure:: weyline_array.png
+
+   The drawn 16 x 16 array.
+
+March self-test
+---------------
+
+weyline_bist is a synthesisable March C- sequencer in SystemVerilog for the
+sky130_fd_sc_hd standard cells. It shares the macro's clock, drives the
+macro's inputs from its own flops on the rising edge, half a period before
+the macro captures them at the falling edge, and takes dout into flops at
+the next rising edge, so a read has the whole low phase. The captured word
+is compared with the expected one in the cycle after.
+
+.. list-table:: Ports of weyline_bist
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the macro's clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - start
+     - in
+     - a rising level, seen at a rising clock edge while no test runs, starts a test
+   * - done
+     - out
+     - high once every background has run, until the next start
+   * - fail
+     - out
+     - high from the first read that differed from its expected word, until the next start
+   * - en, we, addr[3:0], din[15:0]
+     - out
+     - to the macro's inputs
+   * - dout[15:0]
+     - in
+     - from the macro's dout
+
+Each test runs March C- over the sixteen words,
+
+.. code-block:: text
+
+   up (w D); up (r D, w ~D); up (r ~D, w D); down (r D, w ~D); down (r ~D, w D); up (r D)
+
+once for each data background D of 0000, 5555, 3333, 0f0f and 00ff (hex).
+Any two bits of a word take opposite values in at least one background,
+so coupling faults between bits of one word are reached as well as stuck
+bits, transitions and address faults. A test takes 800 macro cycles, and
+done rises 802 rising edges after the edge that takes start (16.04 us at
+50 MHz).
+
+.. list-table:: Self-test figures
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - Value
+     - Run
+   * - verdicts wrong, good memory and three faulty memories
+     - @@bist@@
+     - bist bench around the model at tt
+   * - outputs unknown after reset
+     - @@reset@@
+     - bist_reset, Icarus
+   * - worst setup slack at 50 MHz, 5% derate
+     - @@setup@@
+     - bist_flow, ss_n40C_1v28 and ff_n40C_1v95
+   * - worst hold slack, 5% derate
+     - @@hold@@
+     - bist_flow
+   * - violations after detailed routing
+     - @@route@@
+     - bist_flow
+   * - standard cells, die
+     - @@cells@@
+     - bist_flow
+
+The bench runs the sequencer around the model, first on a good memory and
+then on three bench-only faulty memories: bit 9 of word 15 stuck at 0,
+bit 11 of word 6 storing what is written to bit 3 (which only the 00ff
+background tells apart), and address 13 reaching word 5. Each must be
+flagged and the good memory must pass.
+
+The stock OpenROAD flow times the sequencer at the kit's slowest Liberty
+(ss_n40C_1v28) and fastest (ff_n40C_1v95). No Liberty of the kit reaches
+1.2 V, and no bench runs the sequencer's gates at 1.2 V, so the sequencer
+is not judged at 1.2 V. Its timing is shown only down to 1.28 V. The
+macro itself is judged at 1.2 V on transistors. The flow's constraints
+take dout as valid 8 ns after the falling edge, the specification's limit
+of the read access.
+
+The model
+---------
+
+model/weyline.sv is a real-number model of the macro for logic
+simulation, with the macro's ports and vdd as a real input. Its parameters
+are those of one corner and supply, written into weyline_params.svh by the
+block simulations of ``python3 -m weyline_model characterise``. A DC run
+of the sense stage with its dout load gives the trip point, and one of the
+precharge cell gives the keeper current at that point. One transient of
+the periphery with the extracted array as its load, a read, an idle
+cycle and a write, gives each block's delay at its own nets, the read
+current of one cell with its bitline held at the trip point, and the read
+bitline's capacitance from two current sinks. A read of 1 takes
+
+.. code-block:: text
+
+   t_access1 = t_clk_wl + t_row + C_rbl (vdd - v_trip) / (i_read - i_keeper) + t_sense
+
+(clock to wl_en, wl_en to the far row's read wordline, the read bitline's
+fall to the sense trip point against the keeper, and the sense inverter,
+output latch and dout buffer), and a read of 0 takes
+t_access0 = t_clk_rd + t_latch. dout is unknown between the output hold
+time and the access time, and a cycle too short for a read, a write or the
+precharge gives unknown data. The model stops on a missing parameter or
+on a vdd more than 1% from the supply that it was characterised at.
+
+.. list-table:: Model against transistors (model bench of the sign-off run)
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Where
+     - model, 1 / 0
+     - transistors, 1 / 0
+     - error
+     - row
+   * - tt, 1.8 V, 25 C
+     - @@m_tt@@
+     - @@t_tt@@
+     - @@e_tt@@
+     - model_agreement, at most 15%
+   * - ss, 1.2 V, 70 C
+     - @@m_ss@@
+     - @@t_ss@@
+     - @@e_ss@@
+     - model_access, at most 8 ns
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Range
+   * - supply
+     - 1.2 V to 1.8 V
+   * - temperature
+     - 0 C to 70 C
+   * - clock
+     - 25 MHz at every corner (checkerboard) and 50 MHz at tt (rw50) on transistors; the shmoo gives the model's limit
+   * - trim
+     - none
+
+.. figure:: shmoo.png
+
+   Shmoo of the model over supply and clock period at tt, ss and ff.

@@ -1,0 +1,14 @@
+// the round numbers of the complete run, with a write time of 2.5 ns
+vdd_characterised = 1.2;
+t_clk_wl = 0.3;
+t_row = 0.2;
+c_rbl = 45;
+v_trip = 0.6;
+i_read = 60;
+i_keeper = 6;
+t_sense = 0.25;
+t_clk_rd = 0.4;
+t_latch = 0.35;
+t_out_hold = 0.6;
+t_write = 2.5;
+t_precharge = 1.5;
