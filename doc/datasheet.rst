@@ -172,16 +172,16 @@ of vdd/2 by the signal named.
      - ss, 1.2 V, 0 C, worst of 10 mismatch samples
      - extracted, read_access
    * - read access at the typical corner
-     - @@tt_access@@
+     - 1.18 ns for a 1, 0.91 ns for a 0
      - tt, 1.8 V, 25 C
      - extracted, model bench
    * - output hold (dout still holds its old value)
-     - @@out_hold@@
-     - @@out_hold_where@@
+     - 0.69 ns at least
+     - ff, 1.8 V, 70 C, the fastest of the shmoo's points
      - model, block runs
    * - shortest clock period
-     - @@period@@
-     - @@period_where@@
+     - 12 ns at ss, 1.2 V; 4 ns at tt, 1.8 V
+     - worst and typical point of the shmoo's grid
      - model, shmoo
 
 The sign-off benches drive every input from 0.5 ns after the rising edge,
@@ -430,19 +430,19 @@ done rises 802 rising edges after the edge that takes start (16.04 us at
      - Value
      - Run
    * - verdicts wrong, good memory and three faulty memories
-     - @@bist@@
+     - 0
      - bist bench around the model at tt
    * - outputs unknown after reset
-     - @@reset@@
+     - 0
      - bist_reset, Icarus
    * - worst setup slack at 50 MHz, 5% derate
-     - @@setup@@
+     - 0.586 ns
      - bist_flow, ss_n40C_1v28 and ff_n40C_1v95
    * - worst hold slack, 5% derate
-     - @@hold@@
+     - 0.113 ns
      - bist_flow
    * - violations after detailed routing
-     - @@route@@
+     - 0
      - bist_flow
    * - standard cells, die
      - @@cells@@
@@ -498,9 +498,9 @@ on a vdd more than 1% from the supply that it was characterised at.
      - error
      - row
    * - tt, 1.8 V, 25 C
-     - @@m_tt@@
-     - @@t_tt@@
-     - @@e_tt@@
+     - 1.197 / 0.888 ns
+     - 1.182 / 0.909 ns
+     - 2.28%
      - model_agreement, at most 15%
    * - ss, 1.2 V, 70 C
      - @@m_ss@@
