@@ -30,8 +30,7 @@ COMMAND = "make shmoo"
 CORNERS = ("tt", "ss", "ff")
 SUPPLIES = (1.2, 1.4, 1.6, 1.8)
 PERIODS_NS = (2, 2.5, 3, 4, 5, 6, 8, 10, 12, 16, 20, 25, 30, 40)
-# a model bench run holds its transistor run and its block runs at once, so
-# one run at a time keeps two simulations on the machine
+# one bench run at a time, which runs its simulations one after another
 JOBS = 1
 WORDS = 16
 

@@ -27,23 +27,24 @@ def run(setup, log):
     pattern = stimulus.read(netlists.project_file(*transistor.STIMULUS))
     log(f"model bench at {setup.label}")
 
-    # the transistor run is the long one, so it goes first and in the background
+    # one simulation at a time, so that the bench holds one core as sign-off counts it
     transistor_folder = os.path.join(setup.folder, "transistor")
     transistor_run = transistor.start(setup, transistor_folder)
     try:
-        values, diagnostics = characterise.characterise(setup, os.path.join(setup.folder, "blocks"), log=log)
-        parameter_file = parameters.write(setup.folder, values, title(setup))
-        trace = icarus.run(parameter_file, pattern, os.path.join(setup.folder, "model"), supply=setup.supply)
-        model_delays, model_notes = icarus.access_times(trace, pattern)
-        model = waves.worst_by_level(model_delays)
-        log(f"block runs and model: {children_cpu():.1f} s of cpu")
-        show_notes(model_notes, log)
-
         transistor_run.wait()
     finally:
         transistor_run.stop()
     measured, _, notes = transistor.measure(transistor_folder, pattern.period)
     show_notes(notes, log)
+    log(f"transistor run: {children_cpu():.1f} s of cpu")
+
+    values, diagnostics = characterise.characterise(setup, os.path.join(setup.folder, "blocks"), log=log)
+    parameter_file = parameters.write(setup.folder, values, title(setup))
+    trace = icarus.run(parameter_file, pattern, os.path.join(setup.folder, "model"), supply=setup.supply)
+    model_delays, model_notes = icarus.access_times(trace, pattern)
+    model = waves.worst_by_level(model_delays)
+    log(f"transistor run, block runs and model: {children_cpu():.1f} s of cpu")
+    show_notes(model_notes, log)
 
     model_ns = {level: delay * 1e9 for level, delay in model.items()}
     measured_ns = {level: delay * 1e9 for level, delay in measured.items()}
