@@ -445,7 +445,7 @@ done rises 802 rising edges after the edge that takes start (16.04 us at
      - 0
      - bist_flow
    * - standard cells, die
-     - @@cells@@
+     - 263 cells, die 90.41 um x 90.41 um
      - bist_flow
 
 The bench runs the sequencer around the model, first on a good memory and
@@ -503,9 +503,9 @@ on a vdd more than 1% from the supply that it was characterised at.
      - 2.28%
      - model_agreement, at most 15%
    * - ss, 1.2 V, 70 C
-     - @@m_ss@@
-     - @@t_ss@@
-     - @@e_ss@@
+     - 3.625 / 2.772 ns
+     - 3.654 / 2.788 ns
+     - 0.79%
      - model_access, at most 8 ns
 
 Operating range

@@ -82,7 +82,7 @@ array in that run. The pictures in doc/ are drawn from the built GDS by
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on a clean clone (@@ci_run@@). Each
+signoff/weyline.toml`, as CI ran it on a clean clone (135.8 CPU minutes of runs for both configurations, 32 minutes on 8 cores). Each
 macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
 input_hold, write_after_idle), the leakage bench and the transistor run of
 the model bench simulate the extracted array (Magic, capacitance only)
@@ -107,20 +107,20 @@ schematic", because the configuration is of kind models, but its
 | leakage: array and bitline periphery | at most 2 uA | 0.976 uA | ff | leakage | extracted array |
 | supply_current at 50 MHz | at most 0.5 mA | 0.108 mA | tt | rw50 | extracted array |
 | vmin (stretch): supply for 99% yield of 4 kbit | at most 1.0 V | 0.8 V, a bound | tt | vmin | schematic |
-| model_agreement: model read access against the transistors, worse of 1 and 0 | at most 15% | @@model_agreement@@ | tt | model | model against extracted array |
-| bist_bench: wrong verdicts of the self-test on a good and three faulty memories | at most 0 | @@bist@@ | tt | bist | model |
-| bist_reset: unknown outputs after reset | at most 0 | @@reset@@ | | bist_reset | Icarus, RTL |
-| bist_setup_slack at 50 MHz, 5% derate | at least 0 ns | @@setup@@ | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
-| bist_hold_slack, 5% derate | at least 0 ns | @@hold@@ | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
-| bist_route: violations after detailed routing | at most 0 | @@route@@ | | bist_flow | OpenROAD |
+| model_agreement: model read access against the transistors, worse of 1 and 0 | at most 15% | 2.28% | tt | model | model against extracted array |
+| bist_bench: wrong verdicts of the self-test on a good and three faulty memories | at most 0 | 0 | tt | bist | model |
+| bist_reset: unknown outputs after reset | at most 0 | 0 | | bist_reset | Icarus, RTL |
+| bist_setup_slack at 50 MHz, 5% derate | at least 0 ns | 0.586 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
+| bist_hold_slack, 5% derate | at least 0 ns | 0.113 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
+| bist_route: violations after detailed routing | at most 0 | 0 | | bist_flow | OpenROAD |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.267 ns | ff | end_of_write |
+| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.266 ns | ff | end_of_write |
 | end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.282 ns | ff | end_of_write |
-| end_of_write_precharge_mismatch | at least 0 ns | 0.239 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_precharge_mismatch | at least 0 ns | 0.240 ns | ff, worst of 10 samples | end_of_write |
 | end_of_write_latch_mismatch | at least 0 ns | 0.255 ns | ff, worst of 10 samples | end_of_write |
 | write_after_idle: every row right after the far row is written from both write bitlines high | at least 256 | 256 | ff and fs | write_after_idle |
 | read_access_cold | at most 8 ns | 4.70 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
@@ -130,7 +130,7 @@ The project's own rows, from the same run:
 | keeper_hold: RBL above the trip point, clock stopped, selected cell storing 0 | at least 0 mV | 685 mV | sf, 70 C | keeper |
 | read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 0.93 ns | ss, 1.2 V, 70 C | factorial |
 | cell_yield: 4-kbit yield by the Poisson formula | at least 99% | 100% | every corner | factorial |
-| model_access: the model's own read access | at most 8 ns | @@model_access@@ | ss, 1.2 V, 70 C | model |
+| model_access: the model's own read access | at most 8 ns | 3.63 ns | ss, 1.2 V, 70 C | model |
 
 The zero-margin radii of the cell lie between 25 and 55 sigma, far
 beyond the range over which the kit's mismatch model was fitted, so the
@@ -146,7 +146,7 @@ row read_access_cold holds to the same limit.
 Four planted faults are each caught in these runs: `address_alias`
 (addr2 fed to the decoder's addr3 input) fails function_tt,
 `keeper_limiter_short` (the keeper limiter 0.15 um long instead of 1.5 um)
-takes keeper_ratio from 27.0 to @@keeper_fault@@, `array_cross_coupled_break` (one
+takes keeper_ratio from 27.0 to 8.36, `array_cross_coupled_break` (one
 cell's q strap cut in the layout script) fails LVS in the array's own
 configuration, and `march_counter_short` (the sequencer's address counter
 ending at word 14) fails bist_bench. The keeper slip also moves the
