@@ -374,6 +374,18 @@ Cost was cut again, and no row, corner or sample was dropped:
 
 The looser trtol moved the supply current of rw50 by 2.3% (0.10758 to
 0.11005 mA at tt), over the 2% that a step may move a judged figure, so
-rw50 keeps the default. Device bypass and the method were tried as well:
+rw50 keeps the default. The integration method was tried as well:
 Gear integration took 9210 time points for the checkerboard at tt, half
 as many again as the trapezoidal rule.
+
+Two CI runs on clean clones gave the same figures. The first (at 2ac4528)
+took 135.8 CPU minutes by the time of each run, and 139.4 minutes of user
+and system time for the whole of CI. Its model bench still ran its
+transistor run beside its block runs, which the per-run count takes once;
+the bench now runs them one after another. The second (at 663ab81) took
+150.2 CPU minutes by the time of each run and 151.5 minutes of user and
+system time, with every macro bench about 10% slower than in the first
+(checkerboard 38.2 against 33.9, factorial 17.1 against 14.5), although
+the benches were the same. The budget of 150 is met in one run and missed
+by 0.2 minutes in the other, and still has no margin. No coverage was cut
+to make one.
