@@ -29,7 +29,7 @@ def run(setup, log):
 
     # one simulation at a time, so that the bench holds one core as sign-off counts it
     transistor_folder = os.path.join(setup.folder, "transistor")
-    transistor_run = transistor.start(setup, transistor_folder)
+    transistor_run = transistor.start(setup, transistor_folder, pattern.cycles * pattern.period)
     try:
         transistor_run.wait()
     finally:

@@ -8,7 +8,7 @@ STIMULUS = ("benches", "stimulus", "read_access.sp")
 VECTORS = ["clk", "vdd"] + [f"dout{bit}" for bit in range(BITS)]
 
 
-def deck(setup):
+def deck(setup, stop):
     levels = [netlists.project_file("netlist", name) for name in netlists.LEVELS]
     macro = netlists.project_file("benches", "macro.inc")
     stimulus = netlists.project_file(*STIMULUS)
@@ -24,9 +24,9 @@ def deck(setup):
         f".include {stimulus}",
         "",
         netlists.wrap([".save", *(f"v({name})" for name in VECTORS)]),
-        "* the step bound and options of the sign-off read_access deck",
+        "* the step bound and options of the sign-off read_access deck, to the end of the stimulus",
         ".option klu bypass=1",
-        ".tran 10p 100n 0 150p",
+        f".tran 10p {stop * 1e9:.6g}n 0 150p",
         "",
         ".control",
         "set num_threads=1",
@@ -39,8 +39,8 @@ def deck(setup):
     return "\n".join(lines) + "\n"
 
 
-def start(setup, folder):
-    return spice.start(deck(setup), "transistor", folder)
+def start(setup, folder, stop):
+    return spice.start(deck(setup, stop), "transistor", folder)
 
 
 def measure(folder, period):

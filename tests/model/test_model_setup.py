@@ -67,7 +67,7 @@ def test_periphery_needs_one_array():
 
 def test_transistor_deck_keeps_the_sign_off_settings(tmp_path):
     setup = environment.setup_from(files(tmp_path))
-    deck = transistor.deck(setup)
+    deck = transistor.deck(setup, 100e-9)
     assert deck.splitlines()[0].startswith("weyline model")
     assert ".tran 10p 100n 0 150p" in deck and ".option klu bypass=1" in deck
     for name in ("weyline.sp", "weyline_decoder.sp", "weyline_column.sp", "weyline_wires.sp", "macro.inc",
