@@ -387,5 +387,10 @@ the bench now runs them one after another. The second (at 663ab81) took
 system time, with every macro bench about 10% slower than in the first
 (checkerboard 38.2 against 33.9, factorial 17.1 against 14.5), although
 the benches were the same. The budget of 150 is met in one run and missed
-by 0.2 minutes in the other, and still has no margin. No coverage was cut
-to make one.
+by 0.2 minutes in the other, and still has no margin. A third run (at
+c43091f, whose only change to a bench ends the model bench's transistor
+run at the end of its stimulus, where it ended before) gave the same
+figures in 154.4 CPU minutes (155.7 of user and system time), with the
+checkerboard at 40.6. The budget is therefore missed in two of three runs
+of the same benches, by 0.2 and 4.4 minutes. No coverage was cut to meet
+it.

@@ -82,7 +82,7 @@ array in that run. The pictures in doc/ are drawn from the built GDS by
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on clean clones. Two runs gave the same figures. They took 135.8 and 150.2 CPU minutes of runs for both configurations (32 and 35 minutes on 8 cores); the first counted the model bench's two overlapping simulations once, and in the second the machine ran every process about 10% slower, so the budget of 150 has no margin (doc/failures.rst). Each
+signoff/weyline.toml`, as CI ran it on clean clones. Three runs gave the same figures. They took 135.8, 150.2 and 154.4 CPU minutes of runs for both configurations (32, 35 and 35 minutes on 8 cores). The first counted the model bench's two overlapping simulations once, and the later two ran every process 10 to 13% slower on the same benches, so the budget of 150 is met in one run and missed in two (doc/failures.rst). Each
 macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
 input_hold, write_after_idle), the leakage bench and the transistor run of
 the model bench simulate the extracted array (Magic, capacitance only)
