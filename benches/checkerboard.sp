@@ -11,8 +11,11 @@ checkerboard: a checkerboard and its inverse through all 16 words at 25 MHz
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time; the figure
 * is a bit count, so the truncation error may be trusted further (trtol 20
-* for 7), which takes a fifth fewer iterations
-.option klu bypass=1 trtol=20
+* for 7), which takes a fifth fewer iterations, and each Newton solution
+* is taken at twice the default relative tolerance (reltol 2e-3), which
+* takes a tenth fewer again; each dout is strobed about 15 ns after
+* the slowest read access
+.option klu bypass=1 trtol=20 reltol=2e-3
 .tran 10p 2.6u 0 4n
 
 .control

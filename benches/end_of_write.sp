@@ -8,9 +8,11 @@ end_of_write: written wordline off before precharge and the latches reopen
 * KLU solves the macro's matrix about three times faster than the default,
 * and bypass skips the idle devices, a quarter of the load time; the gaps
 * are a quarter of a nanosecond, so reltol is ten times tighter, which
-* settles them at a far coarser step bound than the default would need
+* settles them at a far coarser step bound than the default would need;
+* the truncation error then sets the step near the edges, and the 1.6 ns
+* bound gives the gaps of the 0.8 ns bound, and of 0.4 ns within 0.5 ps
 .option klu bypass=1 reltol=1e-4
-.tran 10p 50n 0 400p
+.tran 10p 50n 0 1.6n
 
 .control
 set num_threads=1

@@ -166,6 +166,12 @@ from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
      - pc_gap_ns 0.2665, latch_gap_ns 0.2821
      - 200 ps
      - 0.2664, 0.2819
+   * - end_of_write (from the operating point; ngspice runs of CI's deck)
+     - ff
+     - 1.6 ns
+     - pc_gap_ns 0.2662, latch_gap_ns 0.2817
+     - 0.8 ns
+     - 0.2662, 0.2817, and 0.2665, 0.2822 at 0.4 ns
    * - rw50
      - tt
      - 2 ns
@@ -173,6 +179,12 @@ from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
      - 1 ns
      - 256, 0.10751
    * - checkerboard
+     - ss
+     - 4 ns
+     - bits_correct 512
+     - 2 ns
+     - 512
+   * - checkerboard (reltol 2e-3; ngspice run of the ``signoff sim`` deck)
      - ss
      - 4 ns
      - bits_correct 512
@@ -231,7 +243,8 @@ The end_of_write gaps are a quarter of a nanosecond, and with the default
 tolerances they still moved by 4 to 7% between bounds of 50 and 25 ps, so
 the deck would have needed a 25 ps bound over its whole run. With reltol ten
 times tighter, the gaps settle at a 400 ps bound and the run takes half
-as long. The hold and write curves of the factorial bench are
+as long; the truncation error then sets the step near the edges, and the
+bound was later raised to 1.6 ns (the row above). The hold and write curves of the factorial bench are
 quasi-static ramps whose step is the sweep resolution itself (0.25 mV in
 the fine windows), checked against a ``.dc`` sweep as described above.
 

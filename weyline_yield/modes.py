@@ -248,8 +248,9 @@ class Write(Mode):
 class Read(Mode):
     name = "read"
     unit = "s"
-    batches = (np.arange(0.0, 20.1, 1.0), np.arange(22.0, 40.1, 2.0), np.arange(44.0, 80.1, 4.0),
-               np.arange(88.0, 160.1, 8.0))
+    # every corner's read zero lies between 25 and 35 sigma, so steps of 4 sigma out to 40 bracket
+    # it in one batch of transients, and the fine grid steps 0.4 sigma inside that bracket
+    batches = (np.arange(0.0, 40.1, 4.0), np.arange(44.0, 80.1, 4.0), np.arange(88.0, 160.1, 8.0))
 
     @property
     def devices(self):
