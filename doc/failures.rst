@@ -407,3 +407,63 @@ figures in 154.4 CPU minutes (155.7 of user and system time), with the
 checkerboard at 40.6. The budget is therefore missed in two of three runs
 of the same benches, by 0.2 and 4.4 minutes. No coverage was cut to meet
 it.
+
+Cost cut a third time, with the time spent before the first time point
+-----------------------------------------------------------------------
+
+A macro run spends 10 to 15 s of its time in ngspice's subcircuit and
+parameter expansion, before its first time point: the kit's transistor is a
+subcircuit whose model bins take their sheet resistance from the
+instance's width, so every transistor of the macro gets its own copy of
+them (575,635 expanded lines, in ngspice runs of CI's decks under
+signoff's start-up file; without that file the same deck took 5 minutes
+to expand). About 50 macro runs pay this once each, which the
+benches cannot change. The rest of a run goes on Newton iterations at the
+clock edges: in the first 400 ns of the checkerboard at tt, 515 of 612 time
+points lie in the 5 ns after an edge, and an active point takes 5 to 6
+iterations, while an idle one costs almost nothing, so a coarser bound or
+a shorter idle phase saves little.
+
+Cut, with no row, corner or sample dropped (ngspice runs, under signoff's
+start-up file, of copies of decks that signoff wrote for the CI run at
+c43091f or for ``signoff sim`` runs of the same benches, with only the
+named option changed, and ``signoff sim`` runs of the changed benches):
+
+- the checkerboard, a bit count strobed about 15 ns after the slowest read,
+  takes its Newton solutions at reltol 2e-3: in its first 600 ns at tt,
+  800 time points and 4644 iterations instead of 927 and 5195; the whole
+  run at each of the five corners still read 512 of 512 bits, with 12 to
+  17% fewer time points, and at ss at half the bound (2 ns) too;
+- end_of_write runs at a 1.6 ns bound instead of 0.4 ns, since its
+  tight reltol sets the step near the edges (pc_gap_ns at ff 0.26619 at
+  1.6 and 0.8 ns, 0.26646 at 0.4 ns; 16% fewer iterations); at ss and in
+  mismatch samples 7 and 8 at ff the gaps moved by under 0.3 ps;
+- the sampler's read search steps 4 sigma out to 40 sigma, where it
+  stepped 1 sigma to 20 and 2 sigma to 40, since every corner's read zero
+  lies between 25 and 35 sigma: 60 read transients a corner instead of 120,
+  and a factorial run at ss, 70 C takes 84 s instead of about 100. The
+  zero-margin read radius moved by at most 0.003 sigma (27.701 against
+  27.702 at ss, 70 C).
+
+Tried and not taken:
+
+- reltol 2e-3 on rw50 moved its supply current by 2.5% (0.10758 to
+  0.11024 mA at tt), over the 2% that a judged figure may move;
+- a 300 ps bound on read_access (150 ps) took 30% less time, but moved
+  the ten samples at ss, 70 C by 1.4 to 4.1% (3.6906 to 3.8412 ns in
+  sample 7) and those at 0 C by -0.6 to 3.1%; a 200 ps bound moved
+  sample 1 by 1.0% at 70 C and 0.1% at 0 C, and was not run on the other
+  samples; the bound stays at 150 ps;
+- reltol 3e-4 on end_of_write (1e-4) moved pc_gap_ns at ff by 3.9%;
+- reltol 5e-3 on the checkerboard took only 7% fewer iterations than
+  2e-3, and was not taken.
+
+The CI run on a clean clone at f934f48 gave the same figures as before,
+except the end_of_write gaps (0.26619 and 0.28173 ns at ff, 0.23931 and
+0.25464 ns in the worst sample, within 0.5 ps of the last run), and took
+125.1 CPU minutes by the time of each run (126.3 minutes of user and
+system time, 30 minutes on 8 cores): checkerboard 28.8, read_access 25.8,
+end_of_write 15.6, factorial 10.8. The benches that were not changed took
+9% less time than in the run at c43091f (63.0 against 69.1 minutes), so
+part of the drop is the machine; at that run's speed the whole run would
+take about 137 CPU minutes, 13 under the budget.

@@ -82,7 +82,7 @@ array in that run. The pictures in doc/ are drawn from the built GDS by
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on clean clones. Three runs gave the same figures. They took 135.8, 150.2 and 154.4 CPU minutes of runs for both configurations (32, 35 and 35 minutes on 8 cores). The first counted the model bench's two overlapping simulations once, and the later two ran every process 10 to 13% slower on the same benches, so the budget of 150 is met in one run and missed in two (doc/failures.rst). Each
+signoff/weyline.toml`, as CI ran it on a clean clone at f934f48. That run took 125.1 CPU minutes of runs for both configurations (126.3 of user and system time, 30 minutes on 8 cores), against a budget of 150. Three earlier runs of benches that cost more took 135.8, 150.2 and 154.4, on a machine that ran the same benches up to 13% slower from one run to the next; at the speed of the slowest of them this run would take about 137 (doc/failures.rst). Each
 macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
 input_hold, write_after_idle), the leakage bench and the transistor run of
 the model bench simulate the extracted array (Magic, capacitance only)
@@ -120,7 +120,7 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.266 ns | ff | end_of_write |
 | end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.282 ns | ff | end_of_write |
-| end_of_write_precharge_mismatch | at least 0 ns | 0.240 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_precharge_mismatch | at least 0 ns | 0.239 ns | ff, worst of 10 samples | end_of_write |
 | end_of_write_latch_mismatch | at least 0 ns | 0.255 ns | ff, worst of 10 samples | end_of_write |
 | write_after_idle: every row right after the far row is written from both write bitlines high | at least 256 | 256 | ff and fs | write_after_idle |
 | read_access_cold | at most 8 ns | 4.70 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
