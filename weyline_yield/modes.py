@@ -248,8 +248,9 @@ class Write(Mode):
 class Read(Mode):
     name = "read"
     unit = "s"
-    # every corner's read zero lies between 25 and 35 sigma, so steps of 4 sigma out to 40 bracket
-    # it in one batch of transients, and the fine grid steps 0.4 sigma inside that bracket
+    # in the factorial runs at 1.2 V every corner's read zero lies between 25.8 and 34.6 sigma, so
+    # steps of 4 sigma out to 40 bracket it in one batch of transients, and the fine grid steps
+    # 0.4 sigma inside that bracket; the later batches reach further if a zero lies beyond 40
     batches = (np.arange(0.0, 40.1, 4.0), np.arange(44.0, 80.1, 4.0), np.arange(88.0, 160.1, 8.0))
 
     @property
