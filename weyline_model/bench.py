@@ -29,11 +29,7 @@ def run(setup, log):
 
     # one simulation at a time, so that the bench holds one core as sign-off counts it
     transistor_folder = os.path.join(setup.folder, "transistor")
-    transistor_run = transistor.start(setup, transistor_folder, pattern.cycles * pattern.period)
-    try:
-        transistor_run.wait()
-    finally:
-        transistor_run.stop()
+    transistor.run(setup, transistor_folder, pattern.cycles * pattern.period)
     measured, _, notes = transistor.measure(transistor_folder, pattern.period)
     show_notes(notes, log)
     log(f"transistor run: {children_cpu():.1f} s of cpu")

@@ -72,11 +72,6 @@ class Run:
         check_log(log, self.name, self.process.returncode)
         return log
 
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.communicate()
-
 
 def run(deck, name, folder):
     return start(deck, name, folder).wait()

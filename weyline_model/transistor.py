@@ -39,8 +39,8 @@ def deck(setup, stop):
     return "\n".join(lines) + "\n"
 
 
-def start(setup, folder, stop):
-    return spice.start(deck(setup, stop), "transistor", folder)
+def run(setup, folder, stop):
+    return spice.run(deck(setup, stop), "transistor", folder)
 
 
 def measure(folder, period):
