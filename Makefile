@@ -12,7 +12,8 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells netlists layout layout-png plots shmoo test clean
 
-all: cells netlists
+# rw50 simulates the extracted array, so the layout is built first
+all: cells netlists layout
 	signoff sim $(CONFIG) rw50 --corner tt
 
 cells: $(CELL_NETLISTS)

@@ -8,19 +8,16 @@ checkerboard: a checkerboard and its inverse through all 16 words at 25 MHz
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
-* KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time; the figure
-* is a bit count, so the truncation error may be trusted further (trtol 20
-* for 7), which takes a fifth fewer iterations, and each Newton solution
-* is taken at twice the default relative tolerance (reltol 2e-3), which
-* takes a tenth fewer again; each dout is strobed about 15 ns after
-* the slowest read access
-.option klu bypass=1 trtol=20 reltol=2e-3
+* a bit count strobed about 15 ns after the slowest read, so the truncation
+* error is trusted further (trtol 20 for 7) and Newton stops at reltol 2e-3
+.option trtol=20 reltol=2e-3
 .tran 10p 2.6u 0 4n
 
 .control
 set num_threads=1
 run
+let count_from = 0
+let count_to = cycles
 .include $ROOT/benches/count_bits.inc
 echo "bits_correct = $&bits_correct"
 echo "bits_checked = $&bits_checked"

@@ -1,10 +1,10 @@
-* strobe every dout just before each rising edge; expect<bit> is vdd for a
-* 1, 0 for a 0, and vdd/2 in cycles that are not checked
+* dout strobed 0.1 ns before the rising edge of each cycle from count_from
+* up to count_to; an expect level of vdd/2 marks a cycle that is not checked
 meas tran supply find v(vdd) at=1n > /dev/null
 let bits_correct = 0
 let bits_checked = 0
-let cycle = 0
-while cycle < cycles
+let cycle = count_from
+while cycle < count_to
   let strobe = (cycle + 1) * period - 0.1e-9
   let bit = 0
   while bit < 16

@@ -14,9 +14,6 @@ disturb: stored nodes of the selected row during a read
 + v(xdut.xarray.xr15c12_qb) v(xdut.xarray.xr15c13_q) v(xdut.xarray.xr15c13_qb)
 + v(xdut.xarray.xr15c14_q) v(xdut.xarray.xr15c14_qb) v(xdut.xarray.xr15c15_q)
 + v(xdut.xarray.xr15c15_qb)
-* KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time
-.option klu bypass=1
 .tran 10p 100n 0 200p
 
 .control

@@ -5,13 +5,9 @@ end_of_write: written wordline off before precharge and the latches reopen
 .include $ROOT/benches/stimulus/end_of_write.sp
 
 .save v(clk) v(vdd) v(xdut.wwl15) v(xdut.pc_n_drive) v(xdut.le_n_drive)
-* KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time; the gaps
-* are a quarter of a nanosecond, so reltol is ten times tighter, which
-* settles them at a far coarser step bound than the default would need;
-* the truncation error then sets the step near the edges, and the 1.6 ns
-* bound gives the gaps of the 0.8 ns bound, and of 0.4 ns within 0.5 ps
-.option klu bypass=1 reltol=1e-4
+* the gaps are a quarter of a nanosecond, so reltol is ten times tighter;
+* the truncation error then sets the step near the edges, not the bound
+.option reltol=1e-4
 .tran 10p 50n 0 1.6n
 
 .control
@@ -21,10 +17,8 @@ meas tran supply find v(vdd) at=1n > /dev/null
 let wordline_off = 0.1 * supply
 let starts_to_fall = 0.9 * supply
 
-* writes of 0x5555 and 0xaaaa into row 15 in cycles 0 and 1, timed from
-* the rising edge that ends each; the first write starts from the
-* operating point, which costs no idle cycle and left both gaps as they
-* were within 0.1 ps
+* writes into row 15 in cycles 0 and 1, each timed from the rising edge
+* that ends it
 let pc_gap = 1
 let latch_gap = 1
 foreach cycle 0 1

@@ -8,16 +8,15 @@ input_hold: every input changes 0.2 ns after the falling clock edge
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
-* KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time; the figure
-* is a bit count, so the truncation error may be trusted further (trtol 20
-* for 7), which takes a fifth fewer iterations
-.option klu bypass=1 trtol=20
+* a bit count, so the truncation error is trusted further (trtol 20 for 7)
+.option trtol=20
 .tran 10p 400n 0 2n
 
 .control
 set num_threads=1
 run
+let count_from = 0
+let count_to = cycles
 .include $ROOT/benches/count_bits.inc
 echo "bits_correct = $&bits_correct"
 echo "bits_checked = $&bits_checked"

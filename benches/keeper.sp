@@ -130,9 +130,6 @@ echo "trip point $trip V"
 
 * hold with the clock stopped low: the selected cell stores 0 with its
 * read select on, and the other fifteen store 1 and then 0
-* at tt, ss, ff, sf and fs (ss and sf also at 70 C) rbl was within 1 mV of its end
-* value 18 ns after pc_n rose and within 0.1 mV by 210 ns, so 500 ns is ample,
-* and a run whose rbl still moves by 1 mV over its last 100 ns fails
 set hold = 1e6
 foreach value 1 0
   alterparam stored = $value

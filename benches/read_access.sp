@@ -6,9 +6,6 @@ read_access: far row, 1 after 0, 1 after 1 and 0 after 1
 
 .save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-* KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time
-.option klu bypass=1
 .tran 10p 100n 0 150p
 
 .control

@@ -125,61 +125,102 @@ proc stored {name words} {
     close $channel
 }
 
-# sixteen distinct words of equal weight
+# sixteen distinct words of equal weight; word(i + 8) is the inverse of word(i)
 for {set i 0} {$i < 16} {incr i} {
     set word($i) [rotate 0x00ff $i]
 }
 
-# rw50: every word written, then write word i and read word i + 1 all
-# round; only that round is checked, so an address that reaches the wrong
-# row reads the wrong word
-set cycles [list [idle]]
-for {set i 0} {$i < 16} {incr i} {
-    lappend cycles [write $i $word($i)]
+proc all_rows {pattern} {
+    set words {}
+    for {set row 0} {$row < 16} {incr row} {
+        lappend words [list $row [lindex $pattern $row]]
+    }
+    return $words
 }
+
+set board {}
+for {set i 0} {$i < 16} {incr i} {
+    lappend board [expr {$i % 2 ? 0xaaaa : 0x5555}]
+}
+
+# rw50: every row holds its word from the start. The checked round writes
+# word i and reads word i + 1, so an address that reaches the wrong row
+# reads the wrong word. The supply round then flips every written word
+# and reads rows 8 and 0 in turn, which hold inverse words, so every dout
+# bit toggles; its writes alternate between inverse words too.
+set cycles {}
 for {set i 0} {$i < 16} {incr i} {
     set next [expr {($i + 1) % 16}]
     lappend cycles [write $i $word($i)] [read $next $word($next)]
 }
+set supply_rows {1 9 2 10 3 11 4 12 5 13 6 14 15 7 0 8}
+set supply_reads {8 0 8 0 8 0 8 0 8 0 8 0 8 0 8 8}
+for {set i 0} {$i < 16} {incr i} {
+    set content($i) $word($i)
+}
+foreach row $supply_rows read_row $supply_reads {
+    set content($row) [invert $content($row)]
+    lappend cycles [write $row $content($row)] [read $read_row $content($read_row)]
+}
 stimulus rw50 20e-9 10.5e-9 $cycles
+set rows {}
+for {set i 0} {$i < 16} {incr i} {
+    lappend rows $word($i)
+}
+stored rw50 [all_rows $rows]
 
-# checkerboard: write it, read each word right after a write of another,
+# checkerboard: every row starts inverted, so that each write flips its
+# cells; write the board, read each word right after a write of another,
 # and read the inverse back
 set cycles [list [idle]]
 for {set i 0} {$i < 16} {incr i} {
-    set board($i) [expr {$i % 2 ? 0xaaaa : 0x5555}]
-    lappend cycles [write $i $board($i)]
+    lappend cycles [write $i [lindex $board $i]]
 }
 for {set i 0} {$i < 16} {incr i} {
-    lappend cycles [read $i $board($i)] [write $i [invert $board($i)]]
+    set cell_word [lindex $board $i]
+    lappend cycles [read $i $cell_word] [write $i [invert $cell_word]]
 }
 for {set i 0} {$i < 16} {incr i} {
-    lappend cycles [read $i [invert $board($i)]]
+    lappend cycles [read $i [invert [lindex $board $i]]]
 }
 stimulus checkerboard 40e-9 20.5e-9 $cycles
+set inverse {}
+foreach cell_word $board {
+    lappend inverse [invert $cell_word]
+}
+stored checkerboard [all_rows $inverse]
 
-# read_access: the far row holds ones and row 14 zeros from the start;
-# then a 1 after 0, a 1 after 1 and, after a write, a 0 after 1 in the far
-# row
+# read_access: the far row holds ones and every other row zeros, which
+# leak least onto the read bitlines; then a 1 after 0, a 1 after 1 and,
+# after a write, a 0 after 1 in the far row
 stimulus read_access 20e-9 10.5e-9 [list \
     [read 14 0] [read 15 0xffff] [read 15 0xffff] [write 15 0] [read 15 0]]
-stored read_access [list [list 15 0xffff] [list 14 0]]
+stored read_access [all_rows [concat [lrepeat 15 0] 0xffff]]
 
-# disturb: a read of a row that holds both values
+# disturb: a read of a row that holds both values, each row written over
+# its inverse
 stimulus disturb 20e-9 10.5e-9 [list [idle] \
     [write 15 0x5555] [write 14 0xaaaa] [read 15 0x5555] [read 14 0xaaaa]]
+stored disturb [all_rows $board]
 
-# end_of_write: both data directions into one row
+# end_of_write: both data directions into one row, the first over its
+# inverse
 stimulus end_of_write 20e-9 10.5e-9 [list [write 15 0x5555] [write 15 0xaaaa] [idle]]
+stored end_of_write [all_rows $board]
 
 # input_hold: each cycle's inputs change 0.2 ns after the falling edge
 # before it, so a latch that captures late stores or reads the next cycle
-set x 0x0f0f
-set a 0x3c3c
-set y 0xf0f0
+set first_word 0x0f0f
+set held_word 0x3c3c
+set second_word 0xf0f0
 stimulus input_hold 40e-9 0.2e-9 [list [idle] \
-    [write 10 $x] [write 5 $a] [list 1 0 10 [invert $a] $x] [read 5 $a] \
-    [write 10 $y] [read 5 $a] [read 10 $y] [idle 1 5 0] [read 5 $a]]
+    [write 10 $first_word] [write 5 $held_word] [list 1 0 10 [invert $held_word] $first_word] \
+    [read 5 $held_word] [write 10 $second_word] [read 5 $held_word] [read 10 $second_word] \
+    [idle 1 5 0] [read 5 $held_word]]
+set rows $board
+lset rows 10 [invert $first_word]
+lset rows 5 [invert $held_word]
+stored input_hold [all_rows $rows]
 
 # write_after_idle: every row holds its word and both write bitlines sit
 # high, as after a long idle, when the far row is written; then every row
@@ -191,11 +232,11 @@ for {set i 0} {$i < 15} {incr i} {
 lappend cycles [read 15 [invert $word(15)]]
 stimulus write_after_idle 20e-9 10.5e-9 $cycles
 
-set words {}
-for {set row 0} {$row < 16} {incr row} {
-    lappend words [list $row $word($row)]
+set rows {}
+for {set i 0} {$i < 16} {incr i} {
+    lappend rows $word($i)
 }
-stored write_after_idle $words
+stored write_after_idle [all_rows $rows]
 set levels {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     foreach line {wbl wblb} {

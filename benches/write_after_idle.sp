@@ -9,16 +9,15 @@ write_after_idle: far row written with both write bitlines high, every row read 
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
 + v(xdut.wbl0) v(xdut.wblb0)
-* KLU solves the macro's matrix about three times faster than the default,
-* and bypass skips the idle devices, a quarter of the load time; the figure
-* is a bit count, so the truncation error may be trusted further (trtol 20
-* for 7), which takes a fifth fewer iterations
-.option klu bypass=1 trtol=20
+* a bit count, so the truncation error is trusted further (trtol 20 for 7)
+.option trtol=20
 .tran 10p 360n 0 2n
 
 .control
 set num_threads=1
 run
+let count_from = 0
+let count_to = cycles
 .include $ROOT/benches/count_bits.inc
 
 * the far row's write must start from both write bitlines high
