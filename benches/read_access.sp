@@ -24,6 +24,7 @@ compose levels values 1 1 0
 compose previous values 0 1 1
 compose held_from values 1 2 3
 let access = 0
+let hold = period
 let index = 0
 while index < 3
   let cycle = cases[index]
@@ -50,6 +51,20 @@ while index < 3
     if old < -1 or final < -1
       echo "error: no dout$&bit level in cycle $&cycle"
       quit 1
+    end
+
+    * output hold, until dout first moves a tenth of the supply off its old
+    * level, the dip of a 1 after 1 included
+    let moved = -99
+    if previous[index] > 0
+      let away = 0.9 * supply
+      meas tran moved when v(dout$&bit)=$&away fall=1 from=$&edge to=$&stop > /dev/null
+    else
+      let away = 0.1 * supply
+      meas tran moved when v(dout$&bit)=$&away rise=1 from=$&edge to=$&stop > /dev/null
+    end
+    if moved > -1 and moved - edge < hold
+      let hold = moved - edge
     end
 
     * a bit that does not hold its old value up to the edge was not timed,
@@ -85,7 +100,13 @@ while index < 3
   end
   let index = index + 1
 end
+if hold >= period
+  echo "error: no dout moved after a falling edge"
+  quit 1
+end
 let access_ns = access * 1e9
+let out_hold_ns = hold * 1e9
 echo "access_ns = $&access_ns"
+echo "out_hold_ns = $&out_hold_ns"
 .endc
 .end

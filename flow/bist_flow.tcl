@@ -13,24 +13,31 @@ proc read_report {path} {
     return $text
 }
 
+package require json
+
 # report parsing
 
-proc worst_slack {text kind} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^worst slack (max|min) (\S+)$} [string trim $line] -> found value] && $found eq $kind} {
-            lappend values $value
-        }
+# the flow's final metrics, 6_report.json, hold the worst slack of both corners
+proc metric {metrics name} {
+    if {![dict exists $metrics $name]} {
+        error "the final metrics have no $name"
     }
-    if {[llength $values] != 1} {
-        error "expected one 'worst slack $kind' line, found [llength $values]"
+    set value [dict get $metrics $name]
+    if {![string is double -strict $value] || ![regexp {^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} {
+        error "$name '$value' is not a number"
     }
-    set value [lindex $values 0]
-    # OpenSTA prints INF when nothing is constrained, which must not pass as a slack
-    if {![string is double -strict $value] || ![regexp {^-?[0-9]+(\.[0-9]+)?$} $value]} {
-        error "worst $kind slack '$value' is not a number"
+    # an unconstrained design reports a slack of about 1e30, which must not pass as a slack
+    if {abs($value) > 1e6} {
+        error "$name is $value, so nothing was timed"
     }
     return $value
+}
+
+proc read_metrics {text} {
+    if {[catch {::json::json2dict $text} metrics] || [catch {dict size $metrics}]} {
+        error "the final metrics are not a JSON object"
+    }
+    return $metrics
 }
 
 proc drc_violations {text} {
@@ -48,9 +55,10 @@ proc drc_violations {text} {
     return $count
 }
 
-proc print_figures {timing_text drc_text} {
-    set setup [worst_slack $timing_text max]
-    set hold [worst_slack $timing_text min]
+proc print_figures {metrics_text drc_text} {
+    set metrics [read_metrics $metrics_text]
+    set setup [format %.3f [metric $metrics finish__timing__setup__ws]]
+    set hold [format %.3f [metric $metrics finish__timing__hold__ws]]
     set violations [drc_violations $drc_text]
 
     # signoff adds the bench's name to each figure
@@ -95,7 +103,6 @@ proc run_flow {} {
     set out [file normalize $::env(SIGNOFF_DIR)]
     set work [file join $out orfs]
     set config [file join $root flow bist_config.mk]
-    set sdc [file join $root flow bist.sdc]
 
     # a stale database must never be timed
     file delete -force $work
@@ -106,9 +113,7 @@ proc run_flow {} {
     set make_command [list make --no-print-directory -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=$config WORK_HOME=$work FLOW_VARIANT=base]
     if {[catch {
-        lassign [make_variables $make_command \
-            {RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES}] \
-            results reports logs slow_libs fast_libs rcx_rules
+        lassign [make_variables $make_command {REPORTS_DIR LOG_DIR}] reports logs
     } message]} {
         fail "reading the flow's settings: $message"
     }
@@ -120,36 +125,21 @@ proc run_flow {} {
         fail "the flow failed, see $flow_log"
     }
 
-    set ::env(BIST_RESULTS) $results
-    set ::env(BIST_SDC) $sdc
-    set ::env(BIST_SPEF) [file join $out weyline_bist.spef]
-    set ::env(BIST_SLOW_LIBS) $slow_libs
-    set ::env(BIST_FAST_LIBS) $fast_libs
-    set ::env(BIST_RCX_RULES) $rcx_rules
-    set timing_report [file join $out timing.rpt]
-    if {[catch {exec openroad -no_init -threads 1 -exit [file join $root flow bist_timing.tcl] \
-            > $timing_report 2>@1} message]} {
-        puts stderr [exec tail -n 30 $timing_report]
-        fail "timing the final database failed, see $timing_report"
-    }
-
     if {[catch {
-        set timing_text [read_report $timing_report]
+        set metrics_text [read_report [file join $logs 6_report.json]]
         set drc_text [read_report [file join $reports 5_route_drc.rpt]]
-        print_figures $timing_text $drc_text
+        print_figures $metrics_text $drc_text
+        set metrics [read_metrics $metrics_text]
+        puts [format "weyline_bist: %d cells, die %.1f um2" [metric $metrics finish__design__instance__count__stdcell] \
+            [metric $metrics finish__design__die__area]]
     } message]} {
         fail $message
-    }
-    foreach line [split $timing_text \n] {
-        if {[string match "weyline_bist: *" $line]} {
-            puts $line
-        }
     }
 }
 
 if {[lindex $argv 0] eq "figures"} {
     if {[llength $argv] != 3} {
-        fail "usage: figures TIMING_REPORT DRC_REPORT"
+        fail "usage: figures METRICS_JSON DRC_REPORT"
     }
     if {[catch {
         print_figures [read_report [lindex $argv 1]] [read_report [lindex $argv 2]]

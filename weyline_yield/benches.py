@@ -10,6 +10,12 @@ ROW_DRIVER = "weyline_row_driver"
 RBL_WIRE_FF = 12.25
 RWL_WIRE_FF_DRAWN = 20.3
 LEAKING_CELLS = 15
+ROW_CELLS = 16
+# the drawn read wordline in two sections, with the row's cells at its far end
+RWL_WIRE_OHM = (36.0, 36.0)
+RWL_WIRE_FF = (RWL_WIRE_FF_DRAWN / 4, RWL_WIRE_FF_DRAWN / 2, RWL_WIRE_FF_DRAWN / 4)
+# every edge that a deck drives comes through this, as the macro benches drive their inputs
+SOURCE_OHM = 500
 
 # sweeps run as transients this slow, so that every time point is a DC solution
 SECONDS_PER_VOLT = 1.0
@@ -191,6 +197,16 @@ def trip_deck(name, header, netlist, supply):
     return "\n".join(lines) + "\n", [f"{name}.dat"]
 
 
+def read_wordline(enable):
+    """The row driver of a selected row, fired by enable, and its drawn read wordline."""
+    return [f"xrow 0 0 {enable} 0 rwl_drive row_wwl vdd 0 {ROW_DRIVER}",
+            f"rrwl1 rwl_drive rwl_mid {RWL_WIRE_OHM[0]}",
+            f"rrwl2 rwl_mid rwl {RWL_WIRE_OHM[1]}",
+            f"crwl1 rwl_drive 0 {RWL_WIRE_FF[0]}f",
+            f"crwl2 rwl_mid 0 {RWL_WIRE_FF[1]}f",
+            f"crwl3 rwl 0 {RWL_WIRE_FF[2]}f"]
+
+
 def read_step(window):
     return max(READ_STEP, window / READ_WINDOW_STEPS)
 
@@ -204,17 +220,24 @@ def read_deck(name, header, netlist, bitcell, supply, shift_rows, window=READ_WI
               f"vprecharge pc_n 0 {supply}",
               "vkeeper keeper_gate 0 0",
               f"venable rd_en 0 {supply}",
-              f"vread rwl 0 pwl(0 0 {READ_START:.4e} 0 {READ_START + READ_EDGE:.4e} {supply})",
+              f"vread row_enable_source 0 pwl(0 0 {READ_START:.4e} 0 {READ_START + READ_EDGE:.4e} {supply})",
+              f"rread row_enable_source row_enable {SOURCE_OHM}",
               f"vbitline bitline 0 {supply}",
               f"cwire rbl 0 {wire:.4f}f",
               f"xprecharge rbl pc_n keeper_gate vdd 0 {PRECHARGE}",
               f"xsense rbl rd_en dout sense_node vdd 0 {SENSE}",
               f"xcell 0 rwl bitline bitline rbl vdd 0 {model}"]
+    lines += read_wordline("row_enable")
     holders = ["xcell"] + [f"xleak{index}" for index in range(1, LEAKING_CELLS + 1)]
     lines += [f"{holder} 0 0 bitline bitline rbl vdd 0 {model}" for holder in holders[1:]]
     lines.append(f".ic v(xcell.{bitcell.q})={supply} v(xcell.{bitcell.qb})=0")
     # the other cells store 0, because a stored 1 turns on their read buffers and helps rbl fall
     lines += [f".ic v({holder}.{bitcell.q})=0 v({holder}.{bitcell.qb})={supply}" for holder in holders[1:]]
+
+    # the rest of the row loads rwl, storing 1 so that every read select forms its channel
+    neighbours = [f"xrow_cell{index}" for index in range(1, ROW_CELLS)]
+    lines += [f"{neighbour} 0 rwl bitline bitline vdd vdd 0 {model}" for neighbour in neighbours]
+    lines += [f".ic v({neighbour}.{bitcell.q})={supply} v({neighbour}.{bitcell.qb})=0" for neighbour in neighbours]
 
     devices = bitcell.read()
     outputs = []
@@ -231,12 +254,8 @@ def read_deck(name, header, netlist, bitcell, supply, shift_rows, window=READ_WI
 # read path timing
 REFERENCE_SUPPLY = 1.2
 RBL_BUDGET = 1.5e-9
-ROW_CELLS = 16
 # an inv_1 input and its 20 fF wire, as the benches load dout
 DOUT_LOAD_FF = 22.0
-# the drawn read wordline in two sections, with the row's cells at its far end
-RWL_WIRE_OHM = (36.0, 36.0)
-RWL_WIRE_FF = (RWL_WIRE_FF_DRAWN / 4, RWL_WIRE_FF_DRAWN / 2, RWL_WIRE_FF_DRAWN / 4)
 TIMING_START = 0.2e-9
 TIMING_EDGE = 0.1e-9
 # rbl falls at 1.2 V/ns at 1.2 V, between a nominal cell at tt and a cell that just meets its budget
@@ -260,20 +279,20 @@ def timing_deck(name, header, netlist, bitcell, supplies):
     lines += [f"vsupply vdd 0 {supplies[0]}",
               f"vstep step 0 pwl(0 0 {TIMING_START:.4e} 0 {end:.4e} 1)",
               f"vfall fall 0 pwl(0 1 {TIMING_START:.4e} 1 {TIMING_START + RBL_RAMP:.4e} 0)",
-              "brd_en rd_en 0 v=v(vdd)*v(step)",
-              "bsense_rbl sense_rbl 0 v=v(vdd)*v(fall)"]
+              "brd_en rd_en_source 0 v=v(vdd)*v(step)",
+              f"rrd_en rd_en_source rd_en {SOURCE_OHM}",
+              "bsense_rbl sense_source 0 v=v(vdd)*v(fall)",
+              f"rsense_rbl sense_source sense_rbl {SOURCE_OHM}"]
 
     # row driver and its loaded read wordline
-    lines += [f"xrow 0 0 rd_en 0 rwl_drive wwl vdd 0 {ROW_DRIVER}",
-              f"rrwl1 rwl_drive rwl_mid {RWL_WIRE_OHM[0]}",
-              f"rrwl2 rwl_mid rwl {RWL_WIRE_OHM[1]}",
-              f"crwl1 rwl_drive 0 {RWL_WIRE_FF[0]}f",
-              f"crwl2 rwl_mid 0 {RWL_WIRE_FF[1]}f",
-              f"crwl3 rwl 0 {RWL_WIRE_FF[2]}f"]
+    lines += read_wordline("rd_en")
     # the row's cells are written to 1, so every read select forms its channel as rwl rises
     lines += [f"xrow_cell{index} vdd rwl vdd 0 vdd vdd 0 {model}" for index in range(ROW_CELLS)]
 
-    # sense stage with its keeper gate and dout load
+    # sense stage with its keeper gate, the read bitline's wire and cells, and the dout load
+    lines += [f"cwire sense_rbl 0 {RBL_WIRE_FF:.4f}f"]
+    lines += [f"xbit_cell{index} 0 0 vdd vdd sense_rbl vdd 0 {model}" for index in range(LEAKING_CELLS + 1)]
+    lines += [f".ic v(xbit_cell{index}.{bitcell.q})=0" for index in range(LEAKING_CELLS + 1)]
     lines += [f"xsense sense_rbl vdd dout sense_node vdd 0 {SENSE}",
               f"xkeeper sense_rbl vdd sense_node vdd 0 {PRECHARGE}",
               f"cdout dout 0 {DOUT_LOAD_FF}f",

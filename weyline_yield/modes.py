@@ -305,7 +305,7 @@ class Read(Mode):
                 raise spice.SimulationError(f"{output}: {error}") from None
             bounds.append(fall is None)
             if fall is None:
-                fall = wave[-1, 0] - (benches.READ_START + benches.READ_EDGE / 2)
+                fall = wave[-1, 0] - curves.first_crossing(wave[:, 0], setup.supply / 2 - wave[:, 1])
             values.append(budget - fall)
         if any(bounds):
             setup.notes.append(f"{run_name}: rbl stayed above the trip point in {sum(bounds)} runs, so their "

@@ -3,7 +3,7 @@
 module bist_tb;
 
     localparam real PERIOD_NS   = 20.0;
-    localparam int  CASES       = 4;
+    localparam int  CASES       = 6;
     localparam int  CYCLE_BOUND = 1000;
     localparam int  IDLE_CYCLES = 8;
 
@@ -49,9 +49,19 @@ module bist_tb;
             string name = "bit_11_follows_bit_3_word_6";
             weyline_coupled_bits #(.WORD(4'd6), .AGGRESSOR(3), .VICTIM(11))
                 memory (.clk, .en, .we, .addr, .din, .dout, .vdd);
-        end else begin : memory
+        end else if (index == 3) begin : memory
             string name = "address_13_selects_word_5";
             weyline_address_alias #(.ALIAS(4'd13), .TARGET(4'd5))
+                memory (.clk, .en, .we, .addr, .din, .dout, .vdd);
+        end else if (index == 4) begin : memory
+            string name = "word_10_bit_13_cannot_rise";
+            weyline_transition_fault #(.WORD(4'd10), .BIT(13))
+                memory (.clk, .en, .we, .addr, .din, .dout, .vdd);
+        end else begin : memory
+            // bit 15 is 0 in every background, so only the final read after the down
+            // elements sees this fault
+            string name = "word_4_bit_15_falling_sets_word_12";
+            weyline_coupled_words #(.AGGRESSOR(4'd4), .VICTIM(4'd12), .BIT(15))
                 memory (.clk, .en, .we, .addr, .din, .dout, .vdd);
         end
 

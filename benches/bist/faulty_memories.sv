@@ -75,3 +75,87 @@ module weyline_address_alias #(
     weyline memory (.clk, .en, .we, .addr(decoded), .din, .dout, .vdd);
 
 endmodule
+
+// transition fault
+// one bit of one word cannot rise: a 1 written over its stored 0 leaves it at 0
+module weyline_transition_fault #(
+    parameter logic [3:0] WORD = 4'd10,
+    parameter int         BIT  = 13
+) (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [15:0] dout,
+    input  real         vdd
+);
+
+    localparam logic [15:0] MASK = 16'd1 << BIT;
+
+    logic        held = 1'bx;
+    logic        written;
+    logic        write_seen = 1'b0;
+    logic [15:0] stored;
+
+    assign stored = (addr == WORD && held === 1'b0) ? din & ~MASK : din;
+
+    // the stored bit is taken at the falling edge and kept from the rising edge, so that
+    // stored never moves near the edge at which the model captures it
+    always @(negedge clk) begin
+        write_seen <= en === 1'b1 && we === 1'b1 && addr == WORD;
+        written    <= stored[BIT];
+    end
+
+    always @(posedge clk) begin
+        if (write_seen)
+            held <= written;
+    end
+
+    weyline memory (.clk, .en, .we, .addr, .din(stored), .dout, .vdd);
+
+endmodule
+
+// coupling between two words
+// a write that takes bit BIT of word AGGRESSOR from 1 to 0 sets the same bit of word
+// VICTIM, which then reads 1 until VICTIM is written again
+module weyline_coupled_words #(
+    parameter logic [3:0] AGGRESSOR = 4'd4,
+    parameter logic [3:0] VICTIM    = 4'd12,
+    parameter int         BIT       = 15
+) (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [15:0] dout,
+    input  real         vdd
+);
+
+    localparam logic [15:0] MASK = 16'd1 << BIT;
+
+    logic        aggressor_bit = 1'bx;
+    logic        victim_set    = 1'b0;
+    logic        forced        = 1'b0;
+    logic [15:0] word_read;
+
+    assign dout = forced ? word_read | MASK : word_read;
+
+    always @(negedge clk) begin
+        if (en === 1'b1 && we === 1'b1) begin
+            if (addr == AGGRESSOR) begin
+                if (aggressor_bit === 1'b1 && din[BIT] === 1'b0)
+                    victim_set <= 1'b1;
+                aggressor_bit <= din[BIT];
+            end
+            if (addr == VICTIM)
+                victim_set <= 1'b0;
+        end else if (en === 1'b1 && we === 1'b0) begin
+            forced <= addr == VICTIM && victim_set;
+        end
+    end
+
+    weyline memory (.clk, .en, .we, .addr, .din, .dout(word_read), .vdd);
+
+endmodule

@@ -10,8 +10,19 @@ def test_standin_cases_all_right(scratch):
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == ["failures = 0"]
     cases = [line for line in result.stdout.splitlines() if line.startswith("case ")]
-    assert len(cases) == 4
+    assert len(cases) == 6
     assert all("done 1" in line and "cycles 802," in line and "verdict right" in line for line in cases)
+
+
+@pytest.mark.parametrize("patch", ["march_ascending.patch", "march_no_final_read.patch"])
+def test_weaker_march_is_seen(scratch, patch):
+    with open(f"{ROOT}/tests/cases/bist/{patch}") as handle:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=scratch.root, stdin=handle, check=True)
+    result = scratch.run("bist.tcl")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ["failures = 1"]
+    assert "case word_4_bit_15_falling_sets_word_12: done 1, fail 0," in result.stdout
+    assert "case word_10_bit_13_cannot_rise: done 1, fail 1," in result.stdout
 
 
 def test_counter_fault_is_seen(scratch):

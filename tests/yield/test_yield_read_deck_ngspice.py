@@ -36,9 +36,22 @@ def test_fifteen_leaking_cells_store_zero():
     assert [fields[2] for fields in cells] == ["rwl"] + ["0"] * 15
     states = dict(re.findall(r"v\((x\w+)\.q\)=(\S+)", deck))
     assert states.pop("xcell") == f"{SUPPLY}"
+    neighbours = {name: states.pop(name) for name in list(states) if name.startswith("xrow_cell")}
     assert sorted(states) == sorted(fields[0] for fields in cells[1:])
     assert set(states.values()) == {"0"}
     assert len(re.findall(r"v\(xleak\d+\.qb\)=1\.2\b", deck)) == 15
+    # the rest of the row sits on rwl, storing 1, away from the read bitline
+    assert len(neighbours) == 15 and set(neighbours.values()) == {f"{SUPPLY}"}
+    row = [line.split() for line in deck.splitlines() if line.split()[0] in neighbours]
+    assert all(fields[2] == "rwl" and fields[5] != "rbl" for fields in row)
+
+
+def test_wordline_comes_from_the_row_driver():
+    deck, _ = benches.read_deck("read", "header.spice", NETLIST, bitcell(), SUPPLY, np.zeros((1, 2)))
+    cards = {line.split()[0]: line.split() for line in deck.splitlines() if line and line[0] in "xrvc"}
+    assert cards["xrow"][-1] == benches.ROW_DRIVER and cards["xrow"][3] == "row_enable"
+    assert cards["rread"][1:] == ["row_enable_source", "row_enable", str(benches.SOURCE_OHM)]
+    assert not any(fields[0].startswith("v") and fields[1] == "rwl" for fields in cards.values())
 
 
 def test_each_read_device_is_shifted_once():
@@ -69,8 +82,23 @@ def test_read_margin_against_a_fall_found_by_hand(header, tmp_path):
 
     # rbl carries 26.6 fF (12.25 fF of wire, 3.6 fF of precharge, sense and the cell under test, and
     # 0.7 fF from each of the 15 leaking cells, measured with a 10 uA sink), and the nominal cell sinks
-    # 45 uA at 1.2 V and 43 uA at the trip, so the 0.61 V fall takes 26.6 fF x 0.61 V / 44 uA = 0.37 ns,
-    # plus about 0.04 ns while rwl finishes its edge and the keeper opposes
-    assert falls[0] == pytest.approx(0.41e-9, rel=0.15)
-    assert margins[0] == pytest.approx(1.09e-9, abs=0.06e-9)
+    # 45 uA at 1.2 V and 43 uA at the trip, so the 0.61 V fall takes 26.6 fF x 0.61 V / 44 uA = 0.37 ns
+    # at full current; rwl, from the row driver through its wire, takes 0.24 ns from half the supply to
+    # 0.9 of it, over which the read select is partly on, which adds about half of that, and the keeper
+    # adds about 0.04 ns
+    assert falls[0] == pytest.approx(0.53e-9, rel=0.15)
+    assert margins[0] == pytest.approx(0.97e-9, abs=0.08e-9)
     assert falls[1] > falls[0]
+
+
+def test_read_path_inputs_come_through_a_source_resistance():
+    deck, _ = benches.timing_deck("path", "header.spice", NETLIST, bitcell(), [1.2])
+    cards = [line.split() for line in deck.splitlines() if line and line[0] in "vbr"]
+    driven = {fields[1] for fields in cards if fields[0][0] in "vb"}
+    assert not driven & {"rd_en", "sense_rbl", "rwl"}
+    resistors = {(fields[1], fields[2]): fields[3] for fields in cards if fields[0][0] == "r"}
+    assert resistors[("rd_en_source", "rd_en")] == str(benches.SOURCE_OHM)
+    assert resistors[("sense_source", "sense_rbl")] == str(benches.SOURCE_OHM)
+    # the read bitline keeps its wire and the column's sixteen cells
+    assert f"cwire sense_rbl 0 {benches.RBL_WIRE_FF:.4f}f" in deck
+    assert sum(line.split()[5:6] == ["sense_rbl"] for line in deck.splitlines() if line.startswith("xbit_cell")) == 16
