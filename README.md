@@ -183,8 +183,13 @@ Matplotlib, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 sign-off tool, which judges every row of the specification at its corners
 and the drawn array's DRC and LVS. Only a run whose last line is `SIGNOFF
 PASS` is signed off. Rows, cells and faults that are not met or not built
-yet are listed in `signoff/pending`, and while any stands the verdict is at
-best `SIGNOFF OPEN`.
+yet are listed in `signoff/pending`. A row of the specification or of the
+project (a key with a colon, such as `weyline:spec:standby_current`) holds
+the verdict at `SIGNOFF OPEN` while it stands. A key with no colon is the
+project's own note of a part not built; signoff prints it but it holds back
+no verdict, so `SIGNOFF PASS` can stand beside it. CI prints the pending
+list beside both verdicts, and the verdict covers only the rows and checks
+that signoff judges.
 
 ## Layout of the repository
 
