@@ -2,8 +2,14 @@
 
 set rows 16
 set columns 16
-set width 4.66    ;# three diffusion islands, their vss contacts shared at both sides
+set width 4.84    ;# two 6T half islands and a read stack whose vss contact is shared at the right side
 set height 3.535  ;# vss rail to vdd rail, each shared with the mirrored row
+
+# left ends of the two halves, one diffusion spacing apart
+set half_q 0.26
+set half_qb 1.985
+set read_x 3.71   ;# read bitline contact, at the left end of the read stack
+set read_bitline 4.015
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -11,7 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc draw_bitcell {} {
-    global width height
+    global width height half_q half_qb read_x read_bitline
     set w $width
     set h $height
 
@@ -23,7 +29,7 @@ proc draw_bitcell {} {
         rect li -0.3 [expr {$y - 0.085}] [expr {$w + 0.3}] [expr {$y + 0.085}]
         rect m1 -0.17 [expr {$y - 0.17}] [expr {$w + 0.17}] [expr {$y + 0.17}]
     }
-    foreach x [list 0 1.165 2.33 3.495 $w] {
+    foreach x [list 0 [expr {$w / 4}] [expr {$w / 2}] [expr {$w * 3 / 4}] $w] {
         set x1 [expr {$x - 0.085}]
         set x2 [expr {$x + 0.085}]
         rect psc $x1 -0.085 $x2 0.085
@@ -32,10 +38,12 @@ proc draw_bitcell {} {
         rect mcon $x1 [expr {$h - 0.085}] $x2 [expr {$h + 0.085}]
     }
 
-    # the two halves, M2 M4 M5 on q and M1 M3 M6 on qb, are the same shape moved sideways
-    foreach dx {0 1.765} {
+    # the two halves, M2 M4 M5 on q and M1 M3 M6 on qb, are the same island moved sideways.
+    # neither shares its diffusion with a neighbour, so both end 0.265 past the outer gates
+    # in every cell, at the edge of the array too
+    foreach dx [list $half_q $half_qb] {
         # the step in the diffusion lies 0.25 past the M2 gate and 0.075 short of the M5 gate
-        set positions [lmap value {-0.145 0 0.14 0.44 0.58 0.64 0.69 0.765 0.78 0.915 1.065 1.205 1.35} {
+        set positions [lmap value {-0.125 0 0.14 0.44 0.58 0.64 0.69 0.765 0.78 0.915 1.065 1.205 1.33} {
             expr {$value + $dx}
         }]
         lassign $positions edge source gate_left gate_right node pgate_right step access_left pnode wordline access_right bitline end
@@ -44,10 +52,10 @@ proc draw_bitcell {} {
         rect ndiff $edge 1.11 $step 1.81
         rect ndiff $step 1.11 $end 1.66
         rect poly $gate_left 0.98 $gate_right 2.45
-        rect poly $access_left 0.30 $access_right 1.79
+        rect poly $access_left 0.67 $access_right 1.79
 
         # pull-up
-        rect pdiff $edge 2.70 [expr {$pnode + 0.145}] 3.12
+        rect pdiff $edge 2.70 [expr {$pnode + 0.125}] 3.12
         rect poly $gate_left 2.45 $pgate_right 3.25
 
         # supplies
@@ -64,53 +72,64 @@ proc draw_bitcell {} {
         rect pdc [expr {$pnode - 0.085}] 2.825 [expr {$pnode + 0.085}] 2.995
 
         # write wordline contact
-        rect li [expr {$wordline - 0.17}] 0.38 [expr {$wordline + 0.17}] 0.55
-        rect pc [expr {$wordline - 0.085}] 0.38 [expr {$wordline + 0.085}] 0.55
-        rect mcon [expr {$wordline - 0.085}] 0.38 [expr {$wordline + 0.085}] 0.55
+        rect li [expr {$wordline - 0.17}] 0.75 [expr {$wordline + 0.17}] 0.92
+        rect pc [expr {$wordline - 0.085}] 0.75 [expr {$wordline + 0.085}] 0.92
+        rect mcon [expr {$wordline - 0.085}] 0.75 [expr {$wordline + 0.085}] 0.92
 
         # write bitline contact
         rect li [expr {$bitline - 0.085}] 1.215 [expr {$bitline + 0.085}] 1.565
         rect m1 [expr {$bitline - 0.13}] 1.22 [expr {$bitline + 0.13}] 1.56
         rect ndc [expr {$bitline - 0.085}] 1.305 [expr {$bitline + 0.085}] 1.475
         rect mcon [expr {$bitline - 0.085}] 1.305 [expr {$bitline + 0.085}] 1.475
+        rect m2 [expr {$bitline - 0.13}] 0 [expr {$bitline + 0.13}] $h
+        rect via1 [expr {$bitline - 0.13}] 1.26 [expr {$bitline + 0.13}] 1.52
     }
 
-    # read buffer M7 and read select M8, 0.25 apart because Magic asks that of diffusion past any gate
-    rect ndiff 3.385 1.11 [expr {$w + 0.145}] 2.11
-    rect poly 3.67 0.67 3.97 2.24
-    rect poly 4.22 0.98 4.52 2.45
+    # read select M8 and read buffer M7, 0.25 apart because Magic asks that of diffusion past any gate
+    set select_left [expr {$read_x + 0.14}]
+    set buffer_left [expr {$select_left + 0.55}]
+    rect ndiff [expr {$read_x - 0.125}] 1.11 [expr {$w + 0.145}] 2.11
+    rect poly $select_left 0.30 [expr {$select_left + 0.3}] 2.24
+    rect poly $buffer_left 0.98 [expr {$buffer_left + 0.3}] 2.45
     rect li [expr {$w - 0.085}] -0.085 [expr {$w + 0.085}] 1.42
     rect ndc [expr {$w - 0.085}] 1.17 [expr {$w + 0.085}] 1.34
-    rect li 3.65 0.75 3.99 0.92
-    rect pc 3.735 0.75 3.905 0.92
-    rect mcon 3.735 0.75 3.905 0.92
-    rect li 3.445 1.215 3.615 1.565
-    rect m1 3.40 1.22 3.66 1.56
-    rect ndc 3.445 1.305 3.615 1.475
-    rect mcon 3.445 1.305 3.615 1.475
+
+    # read wordline contact
+    set x [expr {$select_left + 0.15}]
+    rect li [expr {$x - 0.17}] 0.38 [expr {$x + 0.17}] 0.55
+    rect pc [expr {$x - 0.085}] 0.38 [expr {$x + 0.085}] 0.55
+    rect mcon [expr {$x - 0.085}] 0.38 [expr {$x + 0.085}] 0.55
+
+    # read bitline contact, with a metal1 jog that keeps rbl away from wblb
+    rect li [expr {$read_x - 0.085}] 1.215 [expr {$read_x + 0.085}] 1.565
+    rect ndc [expr {$read_x - 0.085}] 1.305 [expr {$read_x + 0.085}] 1.475
+    rect mcon [expr {$read_x - 0.085}] 1.305 [expr {$read_x + 0.085}] 1.475
+    rect m1 [expr {$read_x - 0.13}] 1.22 [expr {$read_bitline + 0.13}] 1.56
+    rect m2 [expr {$read_bitline - 0.13}] 0 [expr {$read_bitline + 0.13}] $h
+    rect via1 [expr {$read_bitline - 0.13}] 1.26 [expr {$read_bitline + 0.13}] 1.52
 
     # gate q: from node q in li, on to M7 in poly under node qb
-    rect li 0.695 2.11 2.14 2.28
-    rect li 1.97 2.025 2.14 2.365
-    rect pc 1.97 2.11 2.14 2.28
-    rect poly 2.405 2.45 4.52 2.60
+    set pnode_q [expr {$half_q + 0.78}]
+    set gate_qb_half [expr {$half_qb + 0.29}]
+    rect li [expr {$pnode_q - 0.085}] 2.11 [expr {$gate_qb_half + 0.085}] 2.28
+    rect li [expr {$gate_qb_half - 0.085}] 2.025 [expr {$gate_qb_half + 0.085}] 2.365
+    rect pc [expr {$gate_qb_half - 0.085}] 2.11 [expr {$gate_qb_half + 0.085}] 2.28
+    rect poly [expr {$half_qb + 0.64}] 2.45 [expr {$buffer_left + 0.3}] 2.60
 
     # gate qb: from node qb in metal1 over node q
-    rect li 0.205 2.025 0.375 2.365
-    rect pc 0.205 2.11 0.375 2.28
-    rect mcon 0.205 2.11 0.375 2.28
-    rect mcon 2.46 2.11 2.63 2.28
-    rect m1 0.145 2.08 2.69 2.31
+    set gate_q_half [expr {$half_q + 0.29}]
+    set pnode_qb [expr {$half_qb + 0.78}]
+    rect li [expr {$gate_q_half - 0.085}] 2.025 [expr {$gate_q_half + 0.085}] 2.365
+    rect pc [expr {$gate_q_half - 0.085}] 2.11 [expr {$gate_q_half + 0.085}] 2.28
+    rect mcon [expr {$gate_q_half - 0.085}] 2.11 [expr {$gate_q_half + 0.085}] 2.28
+    rect mcon [expr {$pnode_qb - 0.085}] 2.11 [expr {$pnode_qb + 0.085}] 2.28
+    rect m1 [expr {$gate_q_half - 0.145}] 2.08 [expr {$pnode_qb + 0.145}] 2.31
 
-    # wordlines
+    # wordlines, the read wordline below the write wordline, which screens the storage nodes from it
     rect m1 0 0.35 $w 0.58
     rect m1 0 0.72 $w 0.95
 
-    # bitlines, and vss between the read bitlines of neighbouring columns
-    foreach x {1.205 2.97 3.53} {
-        rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $h
-        rect via1 [expr {$x - 0.13}] 1.26 [expr {$x + 0.13}] 1.52
-    }
+    # vss between the read bitlines of neighbouring columns
     foreach x [list 0 $w] {
         rect m2 [expr {$x - 0.13}] -0.17 [expr {$x + 0.13}] $h
         rect via1 [expr {$x - 0.13}] -0.13 [expr {$x + 0.13}] 0.13
@@ -163,7 +182,7 @@ label_at vss m2 -0.13 -0.5 0.13 -0.17
 
 # wordline pins on the left
 for {set row 0} {$row < $rows} {incr row} {
-    foreach {name low high} {wwl 0.35 0.58 rwl 0.72 0.95} {
+    foreach {name low high} {rwl 0.35 0.58 wwl 0.72 0.95} {
         if {$row % 2} {
             set y1 [expr {($row + 1) * $height - $high}]
         } else {
@@ -175,7 +194,7 @@ for {set row 0} {$row < $rows} {incr row} {
 
 # bitline pins at the bottom
 for {set column 0} {$column < $columns} {incr column} {
-    foreach {name offset} {wbl 1.205 wblb 2.97 rbl 3.53} {
+    foreach {name offset} [list wbl [expr {$half_q + 1.205}] wblb [expr {$half_qb + 1.205}] rbl $read_bitline] {
         if {$column % 2} {
             set x [expr {($column + 1) * $width - $offset}]
         } else {
