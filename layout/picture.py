@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-PITCH_X = 4.66
+PITCH_X = 4.84
 PITCH_Y = 3.535
 
 # layer, datatype, colour, dither pattern (0 solid, 1 hollow)
