@@ -56,12 +56,12 @@ xrow_rep_load2 rep_pa_n vdd vss vss rep_load_rwl2 rep_load_wwl2 vdd vss weyline_
 xrow_rep_load3 rep_pa_n vdd vss vss rep_load_rwl3 rep_load_wwl3 vdd vss weyline_row_driver
 cline_rep rep_pa_n vss 7.7f
 
-* replica wordline in two sections, as long as a drawn row, with the 28.8 fF
+* replica wordline in two sections, as long as a drawn row, with the 23.9 fF
 * that the extraction of the drawn array gives a WWL
 rwire_rep1 rep_wwl rep_mid 36
-cwire_rep1 rep_mid vss 14.4f
+cwire_rep1 rep_mid vss 11.95f
 rwire_rep2 rep_mid rep 36
-cwire_rep2 rep vss 14.4f
+cwire_rep2 rep vss 11.95f
 
 * replica access gates, all at the far end like a real row
 xmrep0 vss rep vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.5273 nrs=0.5273 sa=0 sb=0 sd=0 mult=1 m=1

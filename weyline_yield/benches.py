@@ -7,8 +7,8 @@ SENSE = "weyline_sense"
 ROW_DRIVER = "weyline_row_driver"
 
 # wire capacitance of a read bitline and a read wordline in the extraction of the drawn array
-RBL_WIRE_FF = 12.25
-RWL_WIRE_FF_DRAWN = 20.3
+RBL_WIRE_FF = 12.72
+RWL_WIRE_FF_DRAWN = 25.9
 LEAKING_CELLS = 15
 
 # sweeps run as transients this slow, so that every time point is a DC solution

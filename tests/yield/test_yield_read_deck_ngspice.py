@@ -67,9 +67,9 @@ def test_read_margin_against_a_fall_found_by_hand(header, tmp_path):
         falls.append(crossing(time, bitline, trip) - crossing(time, wordline, SUPPLY / 2))
     assert margins == pytest.approx([benches.RBL_BUDGET - fall for fall in falls], abs=2e-12)
 
-    # rbl carries 26.6 fF (12.25 fF of wire, 3.6 fF of precharge, sense and the cell under test, and
+    # rbl carries 27.1 fF (12.72 fF of wire, 3.6 fF of precharge, sense and the cell under test, and
     # 0.7 fF from each of the 15 leaking cells, measured with a 10 uA sink), and the nominal cell sinks
-    # 45 uA at 1.2 V and 43 uA at the trip, so the 0.61 V fall takes 26.6 fF x 0.61 V / 44 uA = 0.37 ns,
+    # 45 uA at 1.2 V and 43 uA at the trip, so the 0.61 V fall takes 27.1 fF x 0.61 V / 44 uA = 0.38 ns,
     # plus about 0.04 ns while rwl finishes its edge and the keeper opposes
     assert falls[0] == pytest.approx(0.41e-9, rel=0.15)
     assert margins[0] == pytest.approx(1.09e-9, abs=0.06e-9)
