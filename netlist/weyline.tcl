@@ -8,7 +8,7 @@ set words 16
 
 # estimate for the periphery's control wires, which run the width of the
 # drawn array; the wordlines and bitlines inside it come from its extraction
-set array_width_um 76.1
+set array_width_um 78.9
 set wire_ff_per_um 0.12
 set wire_ohm_per_um 0.9
 
