@@ -5,7 +5,7 @@ set columns 16
 set width 4.84    ;# two 6T half islands and a read stack whose vss contact is shared at the right side
 set height 3.535  ;# vss rail to vdd rail, each shared with the mirrored row
 
-# left ends of the two halves, one diffusion spacing apart
+# source contacts of the two halves, whose islands lie one diffusion spacing apart
 set half_q 0.26
 set half_qb 1.985
 set read_x 3.71   ;# read bitline contact, at the left end of the read stack
