@@ -58,7 +58,7 @@ def devices(netlist):
 
     found = []
     for line in lines:
-        if not line[:1] in ("X", "M"):
+        if line[:1] not in ("X", "M"):
             continue
         words = line.split()
         if len(words) < 6:
