@@ -1,5 +1,3 @@
-# the 8T bit cell under the sky130A logic rules, and the 16 x 16 weyline_array
-
 set rows 16
 set columns 16
 set width 4.84    ;# two 6T half islands and a read stack whose vss contact is shared at the right side
