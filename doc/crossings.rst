@@ -117,6 +117,9 @@ margin at ff, 1.8 V is the smallest in the table because the read budget
 scales with the macro's own read path, which is fastest there, and it
 stays positive.
 
-The keeper_ratio and leakage rows are judged by CI only at fs and ff,
-where their worst cases lie, and the crossings did not move either worst
-case.
+CI runs the keeper bench at ff, sf and fs, all at 70 C, and judges
+keeper_ratio and keeper_hold at all three. In those runs the lowest ratio
+comes at ff (26.2) and the lowest hold at fs (485 mV), and both hold with
+wide margin over every crossing above. The leakage row is judged at ff,
+1.8 V, 70 C, where the specification names it, and no crossing came near
+it.

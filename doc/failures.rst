@@ -467,3 +467,104 @@ end_of_write 15.6, factorial 10.8. The benches that were not changed took
 9% less time than in the run at c43091f (63.0 against 69.1 minutes), so
 part of the drop is the machine; at that run's speed the whole run would
 take about 137 CPU minutes, 13 under the budget.
+
+Halves with unequal diffusion ends
+----------------------------------
+
+Mirroring the odd columns merged the q half's source diffusion with the
+neighbour's, while the qb half was an island ending 0.285 um past its
+gate. Magic extracted source areas of 0.098 against 0.1995 um2 for the
+pull-downs and 0.0588 against 0.1197 um2 for the pull-ups, and columns 0
+and 15 differed from the rest. With the drawn SA and SB at tt this moves
+the pull-down threshold by 13 mV and the pull-up by 25 mV, the same sign
+in every interior cell, and Magic writes no SA or SB, so no bench saw it.
+Each half is now its own island, ending 0.265 um past its outer gates, and
+only the read stack shares its vss contact with the next column. All 256
+cells then extract the same areas in both halves (0.1855 and 0.1113 um2),
+and the read stack's own areas are the same in every cell, so the
+factorial margins needed no rerun with drawn SA and SB. The cell grew from
+4.66 to 4.84 um. The read wordline moved below the write wordline at the
+same time, which cut its coupling onto q and qb from 73 and 96 aF to 44
+and 6 aF a cell. In ``signoff sim`` runs of the disturb bench at ff (before
+every cell was given a stored word at the start) the node shift fell from
+34.14 to 29.34 mV, and 31.47 to 26.60 mV at 0 C. The read wordline now
+carries 25.9 fF of wire instead of 20.3 fF, and the read access at ss,
+1.2 V, 0 C with no mismatch samples went from 4.511 to 4.556 ns.
+
+Cells left at their metastable point
+------------------------------------
+
+Decks without ``.ic`` started every row that they did not write at the
+operating point that ngspice found, and at ff that left cells with
+q = qb = 0.684 V, each drawing about 1.8 mA, so the rows that a bench never
+wrote were undefined. Every macro stimulus now sets node q of every cell
+with ``.ic``, and each row starts from the inverse of its first write where
+it is written. An ``.ic`` node is costly in the operating point, because
+ngspice clears its matrix row once for every node of the circuit at each
+iteration: in ngspice runs of the disturb deck at tt, 256 nodes took the
+analysis from 3.0 to 14.7 s. Starting with ``uic`` would avoid the cost but
+start the periphery from 0 V everywhere, so the benches keep the operating
+point. rw50 sets its sixteen words by ``.ic`` instead of writing them,
+which saves 16 cycles.
+
+Supply current from a round that hardly switched
+------------------------------------------------
+
+rw50 took the supply current from its address round, in which each write
+rewrote the word already stored and successive reads differed in 2 bits,
+so it gave 0.1075 mA at tt. The supply current now comes from a round of
+its own after the address round, in which every write flips every cell of
+its word, the written data of successive writes differs in 12 to 16 bits,
+and the reads alternate between two rows that hold inverse words, so every
+dout bit toggles at every read. In a ``signoff sim`` run at tt it gave
+0.1414 mA, and the address round 0.1075 mA. The reads of that round are
+counted too, by the project row supply_round, so that the figure comes
+from the round as planned.
+
+Keeper rows judged away from their worst corner
+-----------------------------------------------
+
+keeper_hold was judged at ff and sf and keeper_ratio at fs, but the keeper
+bench runs at all three, and its fs run gave the lowest hold (484.7 mV)
+and its ff run the lowest ratio (26.21). Both rows are now judged at all
+three corners.
+
+Read decks of the sampler driven by ideal sources
+-------------------------------------------------
+
+The sampler's read deck raised RWL at the cell from an ideal source in
+0.1 ns, and its read path deck drove rd_en and the sense input from ideal
+sources. The read deck now fires the row driver through 500 ohm and takes
+RWL through its drawn wire to the cell, with the rest of the row on it,
+and the read path deck drives rd_en and the sense input through 500 ohm
+and loads the sense input with the read bitline's wire and sixteen cells.
+RWL then takes about 0.24 ns from half the supply to 0.9 of it at tt,
+1.2 V, during which the read select is only partly on, so the nominal
+fall to the trip point grew from 0.41 to about 0.58 ns and the read margin
+fell by the same amount (0.82 ns at fs, 0 C in a ``signoff sim`` run of the
+factorial bench).
+
+Self-test bench that passed weaker marches
+------------------------------------------
+
+With elements 3 and 4 run upward, or with the final read dropped, the
+sequencer still passed its bench, because no faulty memory had a
+transition fault or coupling between words. The bench adds a word whose
+bit 13 cannot rise, and a coupling in which bit 15 of word 4 falling sets
+bit 15 of word 12. Bit 15 is 0 in every background, so only the final read,
+after the down elements, sees that coupling, and both weaker marches miss
+it. The transition fault is caught by March C- and by both weaker marches,
+as by any march that reads each value after writing it. Both weaker
+sequencers are kept as test patches in tests/cases/bist, and the
+self-test's tests run each of them and expect the bench to fail.
+
+Flow timed in a second session
+------------------------------
+
+The flow script timed the routed sequencer again in an OpenROAD session of
+its own, 200 lines that read the same database as the stock flow's final
+report. It now reads the worst setup and hold slack of both corners from
+the stock flow's final metrics (6_report.json) and the violations from its
+route report, and a report that is missing, cut short or unreadable fails
+the bench. The slacks are those of the second session (0.586 and
+0.113 ns).
