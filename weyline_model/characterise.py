@@ -3,24 +3,26 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import netlists, parameters, spice
+from . import decks, parameters, spice, terms, window
+from .decks import dout_load, includes, level, nanoseconds, source
+from .netlists import PERIPHERY, wrap
 from .waves import MeasurementError, crossing, settled_mean, value_at
 
 BITS = 16
 ROW = 15
 
-# columns of the far row in the block deck: read 1 after 0, read 0 after 1,
-# the two current sinks that measure C_rbl, and the clamped bitline whose
-# current is i_read
-ONES = tuple(range(8))
-ZEROS = (8, 9, 10, 11, 15)
-SINKS = (12, 13)
-CLAMP = 14
-STORED = sum(1 << bit for bit in ONES + (CLAMP,))
+# columns of the far row in the block deck: two clamped bitlines whose
+# currents give i_read, held at the trip point and at the supply, twelve
+# bitlines that read 1 after 0, and two that store 0 and carry the current
+# sinks that measure C_rbl in the idle cycle; the clamped columns' periphery
+# sides and the sink columns read 0 after 1, and the write flips every cell
+CLAMPS = {0: "trip", 1: "supply"}
+ONES = tuple(range(2, 14))
+SINKS = (14, 15)
+ZEROS = tuple(CLAMPS) + SINKS
+STORED = sum(1 << bit for bit in tuple(CLAMPS) + ONES)
+WRITTEN = ~STORED & 0xffff
 
-LOAD_CAPACITANCE = 20e-15
-SOURCE_OHM = 500
-EDGE = 0.2e-9
 LAUNCH = 0.5e-9
 
 # a phase of 2.5 ns at 1.8 V, longer as the supply drops, and doubled for a
@@ -37,12 +39,10 @@ TOP = 0.95
 CAPACITANCE_GUESS = 30e-15
 SINK_TIME = 0.6
 DISCHARGED = 0.1
-PRECHARGED = 0.9
-
-# t_row ends with RWL at 0.9 vdd rather than half supply, because the RBL
-# fall that follows is taken at the full read current, which needs RWL up
-WORDLINE_ON = 0.9
 SETTLE_TOLERANCE = 0.01
+
+# the window deck's offsets reach 0.1 phase either side of the edge
+WINDOW_RERUNS = 2
 
 
 class WindowError(MeasurementError):
@@ -68,43 +68,6 @@ class Timeline:
 def timeline(supply, scale=1.0, step_scale=1.0):
     phase = BASE_PHASE * (1.8 / supply) ** PHASE_EXPONENT * scale
     return Timeline(phase=phase, step=phase / STEPS_PER_PHASE * step_scale)
-
-
-def nanoseconds(seconds):
-    return f"{seconds * 1e9:.4f}n"
-
-
-def includes(setup, *paths):
-    lines = [f".include {setup.header}", f".include {setup.netlist}",
-             f".include {netlists.standard_cells()}"]
-    lines += [f".include {path}" for path in paths]
-    return "\n".join(lines)
-
-
-def dout_load(bit):
-    return (f"xload{bit} dout{bit} vss vss vload vload load{bit} sky130_fd_sc_hd__inv_1\n"
-            f"cwire{bit} dout{bit} vss {LOAD_CAPACITANCE:g}")
-
-
-def source(name, steps, driven=True):
-    """Piecewise-linear input; steps are (time, level) pairs, each reached after one edge."""
-    points = [(0.0, steps[0][1])]
-    previous = steps[0][1]
-    for time, level in steps[1:]:
-        if level == previous:
-            continue
-        points += [(time, previous), (time + EDGE, level)]
-        previous = level
-    pin = f"{name}_source" if driven else name
-    card = [f"v{name}", pin, "0", "pwl("] + [f"{nanoseconds(time)} {level}" for time, level in points] + [")"]
-    lines = [netlists.wrap(card)]
-    if driven:
-        lines.append(f"r{name} {pin} {name} {SOURCE_OHM}")
-    return "\n".join(lines)
-
-
-def level(bit):
-    return "{vdd}" if bit else "0"
 
 
 # trip point and keeper
@@ -141,7 +104,8 @@ echo "{spice.DONE}"
 
 
 def trip_point(rbl, sense, keeper, supply):
-    """Sense trip point, where sn crosses half supply, and the keeper current there."""
+    """Sense trip point, where sn crosses half supply, the keeper current there, and the keeper
+    current averaged over the read bitline's swing from the trip point to the supply."""
     half = supply / 2
     falls = np.nonzero((sense[:-1] > half) & (sense[1:] <= half))[0]
     if falls.size != 1:
@@ -152,7 +116,9 @@ def trip_point(rbl, sense, keeper, supply):
     current = float(np.interp(trip, rbl, keeper))
     if current <= 0:
         raise MeasurementError(f"keeper current {current:.3g} A at the trip point is not positive")
-    return float(trip), current
+    swing = np.linspace(trip, supply, 201)
+    mean = float(np.mean(np.interp(swing, rbl, keeper)))
+    return float(trip), current, mean
 
 
 def run_trip(setup, folder):
@@ -165,10 +131,22 @@ def run_trip(setup, folder):
 
 def probes():
     names = ["clk", "xp.wl_en", "xp.rd_en_column", "xp.pc_n_column", f"rwl{ROW}"]
-    names += [f"rbl{bit}" for bit in range(BITS) if bit != CLAMP]
+    names += [f"rbl{bit}" for bit in range(BITS) if bit not in CLAMPS]
     names += [f"dout{bit}" for bit in range(BITS)]
     for bit in range(BITS):
         names += [f"xarray.xr{ROW}c{bit}_q", f"xarray.xr{ROW}c{bit}_qb"]
+    return names + [f"i(vclamp{bit})" for bit in CLAMPS]
+
+
+def term_signals():
+    """The terms' signal names against the block deck's nodes."""
+    names = {"clk": "clk", "wl_en": "xp.wl_en", "rd_en": "xp.rd_en_column", "rwl": f"rwl{ROW}"}
+    for bit in range(BITS):
+        if bit not in CLAMPS:
+            names[f"rbl{bit}"] = f"rbl{bit}"
+        names[f"dout{bit}"] = f"dout{bit}"
+        names[f"q{bit}"] = f"xarray.xr{ROW}c{bit}_q"
+        names[f"qb{bit}"] = f"xarray.xr{ROW}c{bit}_qb"
     return names
 
 
@@ -177,13 +155,26 @@ def sink_currents(supply, trip, keeper, phase):
     return low, 2 * low
 
 
+def stored_values():
+    """Initial conditions: every cell's q, the far row as STORED and the rest 0, the write
+    bitlines as the far row's word last written, and each dout at the value it will not read."""
+    values = []
+    for row in range(16):
+        word = STORED if row == ROW else 0
+        values += [f"v(xarray.xr{row}c{bit}_q)={level((word >> bit) & 1)}" for bit in range(BITS)]
+    for bit in range(BITS):
+        one = (STORED >> bit) & 1
+        values += [f"v(wbl{bit})={level(one)}", f"v(wblb{bit})={level(not one)}"]
+        values.append(f"v(xp.xcolumn.xsense{bit}.held_n)={level(bit in ONES)}")
+    return values
+
+
 def block_deck(setup, trip, keeper, times, level_paths, array_nodes, ports):
     supply = setup.supply
     rise1, fall2, rise2 = times.rise(1), times.fall(2), times.rise(2)
     clock = [(0.0, "{vdd}")]
     for cycle in (1, 2, 3):
         clock += [(times.fall(cycle), "0"), (times.rise(cycle), "{vdd}")]
-    written = ~STORED & 0xffff
     inputs = {
         "en": [(0.0, "{vdd}"), (rise1 + LAUNCH, "0"), (rise2 + LAUNCH, "{vdd}")],
         "we": [(0.0, "0"), (rise2 + LAUNCH, "{vdd}")],
@@ -191,28 +182,23 @@ def block_deck(setup, trip, keeper, times, level_paths, array_nodes, ports):
     for bit in range(4):
         inputs[f"addr{bit}"] = [(0.0, level((ROW >> bit) & 1))]
     for bit in range(BITS):
-        inputs[f"din{bit}"] = [(0.0, "0"), (rise2 + LAUNCH, level((written >> bit) & 1))]
+        inputs[f"din{bit}"] = [(0.0, level((STORED >> bit) & 1)), (rise2 + LAUNCH, level((WRITTEN >> bit) & 1))]
 
-    # the array's side of the clamped bitline is held at the trip point, and
-    # the column's side is left on a node of its own
+    # the array's side of each clamped bitline is held, and the column's side
+    # is left on a node of its own
     connection = {node: node for node in array_nodes}
-    connection[f"rbl{CLAMP}"] = f"rbl{CLAMP}_column"
+    for bit in CLAMPS:
+        connection[f"rbl{bit}"] = f"rbl{bit}_column"
     extra = [node for node in array_nodes if node not in ports]
-    periphery_card = ["xp", *ports, *[connection[node] for node in extra], netlists.PERIPHERY]
+    periphery_card = ["xp", *ports, *[connection[node] for node in extra], PERIPHERY]
     array_card = ["xarray", *array_nodes, "weyline_array"]
+    clamp_levels = {"trip": f"{trip:.6g}", "supply": "{vdd}"}
 
     low, high = sink_currents(supply, trip, keeper, times.phase)
     sink_on = fall2 + 0.25 * times.phase
     sink_off = rise2 - 0.05 * times.phase
     floor = 0.5 * trip
-
-    stored = []
-    for bit in range(BITS):
-        one = (STORED >> bit) & 1
-        stored.append(f"v(xarray.xr{ROW}c{bit}_q)={level(one)}")
-        stored.append(f"v(xp.xcolumn.xsense{bit}.held_n)={level(bit in ONES)}")
-    names = probes()
-    vectors = [f"v({name})" for name in names] + ["i(vclamp)"]
+    vectors = [name if name.startswith("i(") else f"v({name})" for name in probes()]
 
     lines = [
         "weyline model: control, decoder and column with the extracted array",
@@ -228,13 +214,13 @@ def block_deck(setup, trip, keeper, times, level_paths, array_nodes, ports):
     lines += [source(name, steps) for name, steps in inputs.items()]
     lines += [
         "",
-        netlists.wrap(periphery_card),
-        netlists.wrap(array_card),
+        wrap(periphery_card),
+        wrap(array_card),
     ]
     lines += [dout_load(bit) for bit in range(BITS)]
+    lines.append("")
+    lines += [f"vclamp{bit} rbl{bit} 0 {clamp_levels[where]}" for bit, where in CLAMPS.items()]
     lines += [
-        "",
-        f"vclamp rbl{CLAMP} 0 {trip:.6g}",
         "",
         "* sinks on two bitlines in the idle cycle; each lets go below half the trip",
         "* point, so that the bitline is not driven under ground",
@@ -245,16 +231,15 @@ def block_deck(setup, trip, keeper, times, level_paths, array_nodes, ports):
                      f"0.5 * (1 + tanh((v(rbl{bit}) - {floor:.6g}) / 0.02))")
     lines += [
         "",
-        "* far row stored, and each dout starting at the value it will not read",
-        netlists.wrap([".ic", *stored]),
-        netlists.wrap([".save", *vectors]),
+        wrap([".ic", *stored_values()]),
+        wrap([".save", *vectors]),
         ".option klu bypass=1",
         f".tran 10p {nanoseconds(times.stop)} 0 {times.step * 1e12:.4g}p",
         "",
         ".control",
         "set num_threads=1",
         "run",
-        netlists.wrap(["wrdata", "block.txt", *vectors]),
+        wrap(["wrdata", "block.txt", *vectors]),
         f'echo "{spice.DONE}"',
         ".endc",
         ".end",
@@ -294,78 +279,53 @@ def clock_edges(waves):
     return edges
 
 
-def read_figures(waves, edges, trip):
+def block_cases(times):
+    """The windows and bits of each case of the terms in the block deck."""
+    read = (times.fall(1) - LAUNCH, times.rise(1))
+    return {
+        "read1": [(read, {bit: None for bit in ONES})],
+        "read0": [(read, {bit: None for bit in ZEROS})],
+        "precharge": [((times.rise(1) - LAUNCH, times.fall(2)), {bit: None for bit in ONES})],
+        "write": [((times.fall(3) - LAUNCH, times.rise(3)), {bit: (WRITTEN >> bit) & 1 for bit in range(BITS)})],
+    }
+
+
+def check_levels(waves, edges):
+    """Every dout starts at its old value and settles at its new one, the ones' bitlines are
+    discharged when precharge starts, and the write lands."""
     supply = waves.supply
-    half = supply / 2
     fall, rise = edges["fall", 1], edges["rise", 1]
-    figures = {}
-
-    word_line = waves.crossing("xp.wl_en", half, "rise", fall, rise)
-    read_enable = waves.crossing("xp.rd_en_column", half, "rise", fall, rise)
-    row = waves.crossing(f"rwl{ROW}", WORDLINE_ON * supply, "rise", fall, rise)
-    figures["t_clk_wl"] = word_line - fall
-    figures["t_clk_rd"] = read_enable - fall
-    figures["t_row"] = row - word_line
-
-    # ones: RBL falls through the trip point, then dout rises
-    sense, bitline, access = [], [], []
+    for bit in range(BITS):
+        one = bit in ONES
+        if (waves.at(f"dout{bit}", fall) > supply / 2) == one:
+            raise MeasurementError(f"dout{bit} does not start at {int(not one)}")
+        settled = waves.at(f"dout{bit}", rise)
+        if (one and settled < 0.9 * supply) or (not one and settled > 0.1 * supply):
+            raise WindowError(f"dout{bit} did not settle at {int(one)} before the clock rose")
     for bit in ONES:
-        if waves.at(f"dout{bit}", fall) > half:
-            raise MeasurementError(f"dout{bit} does not start low")
-        tripped = waves.crossing(f"rbl{bit}", trip, "fall", row, rise)
-        output = waves.crossing(f"dout{bit}", half, "rise", tripped, rise, which="last")
-        sense.append(output - tripped)
-        bitline.append(tripped - row)
-        access.append(output - fall)
-    figures["t_sense"] = max(sense)
-    figures["block_t_rbl"] = max(bitline)
-    figures["block_access1"] = max(access)
-
-    # zeros: the opening latch takes dout down; the hold is the earliest move
-    latch, hold, access = [], [], []
-    for bit in ZEROS + SINKS + (CLAMP,):
-        if waves.at(f"dout{bit}", fall) < half:
-            raise MeasurementError(f"dout{bit} does not start high")
-        moved = waves.crossing(f"dout{bit}", PRECHARGED * supply, "fall", fall, rise)
-        output = waves.crossing(f"dout{bit}", half, "fall", fall, rise, which="last")
-        latch.append(output - read_enable)
-        hold.append(moved - fall)
-        access.append(output - fall)
-        if waves.at(f"dout{bit}", rise) > 0.1 * supply:
-            raise WindowError(f"dout{bit} did not settle at 0 before the clock rose")
-    figures["t_latch"] = max(latch)
-    figures["t_out_hold"] = min(hold)
-    figures["block_access0"] = max(access)
-
-    for bit in ONES:
-        if waves.at(f"dout{bit}", rise) < 0.9 * supply:
-            raise WindowError(f"dout{bit} did not settle at 1 before the clock rose")
-    return figures
+        if waves.at(f"rbl{bit}", rise) > DISCHARGED * supply:
+            raise WindowError(f"rbl{bit} is not discharged when the clock rises")
+    for bit in range(BITS):
+        one = (WRITTEN >> bit) & 1
+        if (waves.at(f"xarray.xr{ROW}c{bit}_q", edges["rise", 3]) > supply / 2) != bool(one):
+            raise MeasurementError(f"cell {bit} of row {ROW} was not written")
 
 
 def read_current(waves, edges):
+    """The read buffer's current averaged over the swing, from the bitlines clamped at its two ends."""
     rise = edges["rise", 1]
     start = rise - 0.25 * waves.times.phase
     stop = rise - 0.05 * waves.times.phase
     if waves.at(f"rwl{ROW}", start) < 0.99 * waves.supply:
         raise WindowError(f"rwl{ROW} is not at the supply when the read current is taken")
-    current = -settled_mean(waves.time, waves["i(vclamp)"], start, stop, SETTLE_TOLERANCE,
-                            name="read current")
-    if current <= 0:
-        raise MeasurementError(f"read current {current:.3g} A is not positive")
-    return current
-
-
-def precharge_time(waves, edges):
-    supply = waves.supply
-    rise, fall = edges["rise", 1], edges["fall", 2]
-    times = []
-    for bit in ONES:
-        if waves.at(f"rbl{bit}", rise) > DISCHARGED * supply:
-            raise WindowError(f"rbl{bit} is not discharged when the clock rises")
-        recovered = waves.crossing(f"rbl{bit}", PRECHARGED * supply, "rise", rise, fall)
-        times.append(recovered - rise)
-    return max(times)
+    currents = []
+    for bit, where in CLAMPS.items():
+        current = -settled_mean(waves.time, waves[f"i(vclamp{bit})"], start, stop, SETTLE_TOLERANCE,
+                                name=f"read current at the {where}")
+        if current <= 0:
+            raise MeasurementError(f"read current {current:.3g} A at the {where} is not positive")
+        currents.append(current)
+    return float(np.mean(currents))
 
 
 def bitline_capacitance(time, low_wave, high_wave, currents, start, stop, top, trip):
@@ -394,54 +354,55 @@ def bitline_capacitance(time, low_wave, high_wave, currents, start, stop, top, t
     return float(np.mean((high - low) / difference))
 
 
-def write_time(waves, edges):
-    half = waves.supply / 2
-    fall, rise = edges["fall", 3], edges["rise", 3]
-    written = ~STORED & 0xffff
-    flips = []
-    for bit in range(BITS):
-        q, qb = f"xarray.xr{ROW}c{bit}_q", f"xarray.xr{ROW}c{bit}_qb"
-        one = (written >> bit) & 1
-        q_time = waves.crossing(q, half, "rise" if one else "fall", fall, rise)
-        qb_time = waves.crossing(qb, half, "fall" if one else "rise", fall, rise)
-        flips.append(max(q_time, qb_time) - fall)
-        if (waves.at(q, rise) > half) != bool(one):
-            raise MeasurementError(f"cell {bit} of row {ROW} was not written")
-    return max(flips)
+def block_terms(waves, trip):
+    signals = term_signals()
+    vectors = {name: waves[node] for name, node in signals.items()}
+    try:
+        return terms.measure(terms.Waves(waves.time, vectors, waves.supply, trip), block_cases(waves.times))
+    except MeasurementError as error:
+        raise WindowError(str(error)) from None
 
 
 def run_block(setup, folder, trip, keeper, times):
-    text = netlists.project_file("netlist", "weyline.sp")
-    with open(text) as handle:
-        subckt, ports, array_nodes = netlists.periphery(handle.read())
-    periphery_path = os.path.join(folder, "periphery.sp")
-    with open(periphery_path, "w") as handle:
-        handle.write(subckt)
-    levels = [netlists.project_file("netlist", name) for name in netlists.LEVELS[1:]]
-    deck, sinks = block_deck(setup, trip, keeper, times, levels + [periphery_path], array_nodes, ports)
+    level_paths, ports, array_nodes = decks.periphery(folder)
+    deck, sinks = block_deck(setup, trip, keeper, times, level_paths, array_nodes, ports)
     spice.run(deck, "block", folder)
-    names = probes() + ["i(vclamp)"]
-    time, vectors = spice.read_table(os.path.join(folder, "block.txt"), names)
+    time, vectors = spice.read_table(os.path.join(folder, "block.txt"), probes())
     waves = BlockWaves(time, vectors, setup.supply, times)
 
     edges = clock_edges(waves)
-    figures = read_figures(waves, edges, trip)
+    check_levels(waves, edges)
+    figures = block_terms(waves, trip)
     figures["i_read"] = read_current(waves, edges)
-    figures["t_precharge"] = precharge_time(waves, edges)
     low, high, sink_on, sink_off = sinks
     if waves.at("xp.pc_n_column", sink_on) < 0.95 * setup.supply:
         raise WindowError("precharge is still on when the sinks start")
     figures["c_rbl"] = bitline_capacitance(time, waves[f"rbl{SINKS[0]}"], waves[f"rbl{SINKS[1]}"],
                                            (low, high), sink_on, sink_off, TOP * setup.supply, trip)
-    figures["t_write"] = write_time(waves, edges)
     return figures
+
+
+def run_window(setup, folder, step_scale, log):
+    os.makedirs(folder, exist_ok=True)
+    level_paths, ports, array_nodes = decks.periphery(folder)
+    scale = 1.0
+    for attempt in range(WINDOW_RERUNS + 1):
+        phase = timeline(setup.supply, scale).phase
+        try:
+            return window.run(setup, folder, phase, level_paths, array_nodes, ports, step_scale)
+        except window.WindowError as error:
+            if attempt == WINDOW_RERUNS:
+                raise MeasurementError(f"{error}, with offsets up to {window.SPAN * phase * 1e9:.3g} ns") from None
+            log(f"{error}; rerun with offsets up to {2 * window.SPAN * phase * 1e9:.3g} ns")
+            scale *= 2
 
 
 def characterise(setup, folder, step_scale=1.0, log=print):
     """Block runs at the setup's corner; returns the model's parameters and the diagnostics."""
     os.makedirs(folder, exist_ok=True)
-    trip, keeper = run_trip(setup, folder)
-    log(f"trip point {trip:.4f} V, keeper {keeper * 1e6:.3f} uA")
+    trip, keeper_at_trip, keeper = run_trip(setup, folder)
+    log(f"trip point {trip:.4f} V, keeper {keeper_at_trip * 1e6:.3f} uA there and {keeper * 1e6:.3f} uA "
+        "over the swing")
 
     scale = 1.0
     for attempt in range(RERUNS + 1):
@@ -455,26 +416,18 @@ def characterise(setup, folder, step_scale=1.0, log=print):
             log(f"{error}; rerun with phases of {2 * times.phase * 1e9:.3g} ns")
             scale *= 2
 
-    values = {
-        "vdd_characterised": setup.supply,
-        "t_clk_wl": block["t_clk_wl"] * 1e9,
-        "t_row": block["t_row"] * 1e9,
-        "c_rbl": block["c_rbl"] * 1e15,
-        "v_trip": trip,
-        "i_read": block["i_read"] * 1e6,
-        "i_keeper": keeper * 1e6,
-        "t_sense": block["t_sense"] * 1e9,
-        "t_clk_rd": block["t_clk_rd"] * 1e9,
-        "t_latch": block["t_latch"] * 1e9,
-        "t_out_hold": block["t_out_hold"] * 1e9,
-        "t_write": block["t_write"] * 1e9,
-        "t_precharge": block["t_precharge"] * 1e9,
-    }
+    setup_time, hold_time = run_window(setup, os.path.join(folder, "window"), step_scale, log)
+
+    values = {"vdd_characterised": setup.supply, "v_trip": trip, "i_keeper": keeper * 1e6,
+              "i_read": block["i_read"] * 1e6, "c_rbl": block["c_rbl"] * 1e15,
+              "t_setup": setup_time * 1e9, "t_hold": hold_time * 1e9}
+    for name in terms.NAMES:
+        if name in parameters.NAMES:
+            values[name] = block[name] * 1e9
     parameters.check(values)
     diagnostics = {
-        "block_t_rbl_ns": block["block_t_rbl"] * 1e9,
-        "block_access1_ns": block["block_access1"] * 1e9,
-        "block_access0_ns": block["block_access0"] * 1e9,
+        "block_t_rbl_ns": block["t_rbl"] * 1e9,
         "block_phase_ns": times.phase * 1e9,
+        "keeper_trip_ua": keeper_at_trip * 1e6,
     }
     return values, diagnostics

@@ -18,20 +18,27 @@ class Parameter:
 PARAMETERS = (
     Parameter("vdd_characterised", "V", "supply of the block runs"),
     Parameter("t_clk_wl", "ns", "clock fall to wl_en"),
-    Parameter("t_row", "ns", "wl_en to the far row's RWL"),
+    Parameter("t_row", "ns", "wl_en to the far row's RWL at half supply"),
+    Parameter("t_rwl_rise", "ns", "the far row's RWL from half supply to 0.9 vdd"),
     Parameter("c_rbl", "fF", "read bitline with its cells, precharge, keeper and sense input"),
     Parameter("v_trip", "V", "sense trip point"),
-    Parameter("i_read", "uA", "read buffer current, RBL at the trip point"),
-    Parameter("i_keeper", "uA", "keeper current, RBL at the trip point and the sense output low"),
+    Parameter("i_read", "uA", "read buffer current with RWL up, averaged over RBL from the supply to the trip point"),
+    Parameter("i_keeper", "uA", "keeper current with the sense output low, averaged over the same swing"),
     Parameter("t_sense", "ns", "RBL at the trip point to dout"),
     Parameter("t_clk_rd", "ns", "clock fall to rd_en at the column"),
     Parameter("t_latch", "ns", "rd_en to dout through the opening output latch"),
     Parameter("t_out_hold", "ns", "clock fall to the first move of dout"),
     Parameter("t_write", "ns", "clock fall to the flip of the far row's cells"),
     Parameter("t_precharge", "ns", "clock rise to a discharged RBL back at 0.9 vdd"),
+    Parameter("t_setup", "ns", "input setup before the falling edge, negative after it"),
+    Parameter("t_hold", "ns", "input hold after the falling edge, negative before it"),
 )
 NAMES = tuple(parameter.name for parameter in PARAMETERS)
 UNITS = {parameter.name: parameter.unit for parameter in PARAMETERS}
+
+# the input window may lie wholly before or after the edge, so its two ends
+# take either sign, but it must be open
+SIGNED = ("t_setup", "t_hold")
 
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*;\s*(//.*)?$")
 
@@ -49,8 +56,13 @@ def check(values):
         raise ParameterError(f"unknown parameters: {', '.join(extra)}")
     for name in NAMES:
         value = values[name]
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"parameter {name} = {value} is not a number")
+        if name not in SIGNED and value <= 0:
             raise ParameterError(f"parameter {name} = {value} is not a positive number")
+    if values["t_setup"] + values["t_hold"] <= 0:
+        raise ParameterError(f"the input window from t_setup = {values['t_setup']} to t_hold = "
+                             f"{values['t_hold']} ns is not open")
 
 
 def text(values, title):

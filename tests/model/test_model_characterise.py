@@ -14,9 +14,11 @@ def test_trip_point_and_keeper_current_there():
     rbl = np.linspace(0, SUPPLY, 1801)
     sense = SUPPLY / (1 + np.exp((rbl - 0.87) / 0.02))
     keeper = 8 * UA * (1 - rbl / SUPPLY)
-    trip, current = characterise.trip_point(rbl, sense, keeper, SUPPLY)
+    trip, current, mean = characterise.trip_point(rbl, sense, keeper, SUPPLY)
     assert trip == pytest.approx(0.87, abs=1e-4)
     assert current == pytest.approx(8 * UA * (1 - 0.87 / SUPPLY), rel=1e-3)
+    # a keeper linear in RBL averages to its value at the middle of the swing
+    assert mean == pytest.approx(8 * UA * (1 - (0.87 + SUPPLY) / 2 / SUPPLY), rel=1e-3)
 
 
 def test_trip_point_needs_one_crossing():

@@ -66,17 +66,22 @@ def test_periphery_needs_one_array():
 
 
 def test_transistor_deck_keeps_the_sign_off_settings(tmp_path):
+    from weyline_model import stimulus
     setup = environment.setup_from(files(tmp_path))
-    deck = transistor.deck(setup, 100e-9)
+    original = stimulus.read(netlists.project_file(*transistor.STIMULUS))
+    deck = transistor.deck(setup, original, transistor.added_write(original))
     assert deck.splitlines()[0].startswith("weyline model")
-    assert ".tran 10p 100n 0 150p" in deck and ".option klu bypass=1" in deck
+    assert ".tran 10p 120n 0 150p" in deck and ".option klu bypass=1" in deck
+    # the stimulus is included as it stands, and the added write alters its sources before the run
+    control = deck[deck.index(".control"):]
+    assert control.index("alter @vclk[pwl]") < control.index("\nrun\n")
     for name in ("weyline.sp", "weyline_decoder.sp", "weyline_column.sp", "weyline_wires.sp", "macro.inc",
                  "read_access.sp", "sky130_fd_sc_hd.spice", "header.spice", "cells.spice"):
         assert any(line.startswith(".include /") and line.endswith(name) for line in deck.splitlines()), name
     assert "$ROOT" not in deck
 
 
-def test_block_deck_clamps_one_bitline(tmp_path):
+def test_block_deck_clamps_two_bitlines_and_stores_every_cell(tmp_path):
     setup = environment.setup_from(files(tmp_path))
     with open(netlists.project_file("netlist", "weyline.sp")) as handle:
         _, ports, array_nodes = netlists.periphery(handle.read())
@@ -85,11 +90,14 @@ def test_block_deck_clamps_one_bitline(tmp_path):
     cards = netlists.cards(deck)
     periphery = next(card for card in cards if card.startswith("xp "))
     array = next(card for card in cards if card.startswith("xarray "))
-    assert f"rbl{characterise.CLAMP}_column" in periphery.split()
-    assert f"rbl{characterise.CLAMP}" in array.split()
-    assert f"vclamp rbl{characterise.CLAMP} 0 0.87" in cards
+    for bit in characterise.CLAMPS:
+        assert f"rbl{bit}_column" in periphery.split() and f"rbl{bit}" in array.split()
+    assert "vclamp0 rbl0 0 0.87" in cards and "vclamp1 rbl1 0 {vdd}" in cards
     assert sinks[1] == pytest.approx(2 * sinks[0])
-    assert "v(xarray.xr15c0_q)={vdd}" in deck and "v(xarray.xr15c8_q)=0" in deck
+    initial = next(card for card in cards if card.startswith(".ic ")).split()[1:]
+    assert len([item for item in initial if item.startswith("v(xarray.")]) == 256
+    assert "v(xarray.xr15c0_q)={vdd}" in initial and "v(xarray.xr15c14_q)=0" in initial
+    assert "v(xarray.xr3c0_q)=0" in initial and "v(wbl0)={vdd}" in initial and "v(wblb15)={vdd}" in initial
 
 
 def test_simulator_log_must_end_cleanly():
