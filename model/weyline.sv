@@ -12,10 +12,10 @@ module weyline (
 
     // characterised at one corner and supply: ns, fF, uA and V
     real vdd_characterised;
-    real t_clk_wl, t_row, c_rbl, v_trip, i_read, i_keeper, t_sense;
-    real t_clk_rd, t_latch, t_out_hold, t_write, t_precharge;
+    real t_clk_wl, t_row, t_rwl_rise, c_rbl, v_trip, i_read, i_keeper, t_sense;
+    real t_clk_rd, t_latch, t_out_hold, t_write, t_precharge, t_setup, t_hold;
 
-    real t_rbl, t_access1, t_access0;
+    real t_charge, t_ramp, t_rbl, t_access1, t_access0;
 
     logic [15:0] memory [0:15];
     logic [15:0] discharged;
@@ -26,6 +26,16 @@ module weyline (
     real         rise_time, fall_time;
     integer      reads;
     event        read_started;
+
+    // inputs as the latches hold them, and when each input last moved
+    logic        en_held, we_held;
+    logic [3:0]  addr_held;
+    logic [15:0] din_held;
+    logic [3:0]  addr_seen;
+    logic [15:0] din_seen;
+    real         en_moved, we_moved;
+    real         addr_moved [0:3];
+    real         din_moved [0:15];
 
     task automatic require(input string name, input real value);
         if (!(value > 0.0))
@@ -52,6 +62,8 @@ module weyline (
         require("t_out_hold", t_out_hold);
         require("t_write", t_write);
         require("t_precharge", t_precharge);
+        require("t_rwl_rise", t_rwl_rise);
+        require("t_setup + t_hold", t_setup + t_hold);
         if (v_trip >= vdd_characterised)
             $fatal(1, "weyline: trip point %g V is not below the supply", v_trip);
     end
@@ -63,7 +75,36 @@ module weyline (
         rise_time = 0.0;
         fall_time = 0.0;
         reads = 0;
+        en_moved = -1.0e9;
+        we_moved = -1.0e9;
+        for (int index = 0; index < 4; index++)
+            addr_moved[index] = -1.0e9;
+        for (int index = 0; index < 16; index++)
+            din_moved[index] = -1.0e9;
+        addr_seen = addr;
+        din_seen = din;
     end
+
+    always @(en) en_moved = $realtime;
+    always @(we) we_moved = $realtime;
+    always @(addr) begin
+        for (int index = 0; index < 4; index++)
+            if (addr[index] !== addr_seen[index])
+                addr_moved[index] = $realtime;
+        addr_seen = addr;
+    end
+    always @(din) begin
+        for (int index = 0; index < 16; index++)
+            if (din[index] !== din_seen[index])
+                din_moved[index] = $realtime;
+        din_seen = din;
+    end
+
+    // an input that moved between the setup time before the edge and the hold time after it,
+    // or the edge itself when the window closes earlier, is held unknown
+    function automatic logic held(input logic value, input real moved);
+        return moved > fall_time - t_setup && moved <= fall_time + (t_hold > 0.0 ? t_hold : 0.0) ? 1'bx : value;
+    endfunction
 
     always @(vdd)
         if ($realtime > 0.0)
@@ -76,31 +117,44 @@ module weyline (
         if (fall_time - rise_time >= t_precharge)
             discharged = '0;
 
-        // a keeper as strong as the read buffer holds RBL above the trip point for good
-        t_rbl     = i_read > i_keeper ? c_rbl * (vdd - v_trip) / (i_read - i_keeper) : 1.0e9;
+        // RBL falls under the read current less the keeper's, which grows linearly while RWL
+        // climbs from half supply to the supply; a keeper as strong as the read buffer holds RBL
+        // above the trip point for good
+        t_charge  = i_read > i_keeper ? c_rbl * (vdd - v_trip) / (i_read - i_keeper) : 1.0e9;
+        t_ramp    = 1.25 * t_rwl_rise;
+        t_rbl     = t_charge >= t_ramp / 2.0 ? t_ramp / 2.0 + t_charge : $sqrt(2.0 * t_ramp * t_charge);
         t_access1 = t_clk_wl + t_row + t_rbl + t_sense;
         t_access0 = t_clk_rd + t_latch;
 
-        if (en === 1'b1 && we === 1'b1 && !$isunknown(addr)) begin
+        if (t_hold > 0.0)
+            #(t_hold);
+        en_held = held(en, en_moved);
+        we_held = held(we, we_moved);
+        for (int index = 0; index < 4; index++)
+            addr_held[index] = held(addr[index], addr_moved[index]);
+        for (int index = 0; index < 16; index++)
+            din_held[index] = held(din[index], din_moved[index]);
+
+        if (en_held === 1'b1 && we_held === 1'b1 && !$isunknown(addr_held)) begin
             write_pending = 1'b1;
             write_anywhere = 1'b0;
-            write_address = addr;
-            write_word = din;
-        end else if (en === 1'b1 && we === 1'b0 && !$isunknown(addr)) begin
-            read_word = memory[addr];
+            write_address = addr_held;
+            write_word = din_held;
+        end else if (en_held === 1'b1 && we_held === 1'b0 && !$isunknown(addr_held)) begin
+            read_word = memory[addr_held];
             read_unsettled = discharged;
             discharged = discharged | read_word;
             reads = reads + 1;
             -> read_started;
-        end else if (en !== 1'b0) begin
+        end else if (en_held !== 1'b0) begin
             // an unknown enable, direction or row may write or read any word it could reach
-            if (we !== 1'b0) begin
+            if (we_held !== 1'b0) begin
                 write_pending = 1'b1;
-                write_anywhere = $isunknown(addr);
-                write_address = addr;
+                write_anywhere = $isunknown(addr_held);
+                write_address = addr_held;
                 write_word = 'x;
             end
-            if (we !== 1'b1) begin
+            if (we_held !== 1'b1) begin
                 read_word = 'x;
                 read_unsettled = 'x;
                 discharged = 'x;
@@ -125,6 +179,11 @@ module weyline (
         end
     end
 
+    task automatic wait_until(input real instant);
+        if (instant > $realtime)
+            #(instant - $realtime);
+    endtask
+
     // each bit holds until the output hold time, is unknown until its own access time,
     // and is unknown for good if the clock rose first or its bitline was not precharged
     task automatic respond(input integer ticket, input integer bit_index, input real fall,
@@ -132,12 +191,11 @@ module weyline (
         real ready;
         ready = value === 1'b0 ? t_access0 : t_access1;
         if (t_out_hold < ready) begin
-            #(t_out_hold);
+            wait_until(fall + t_out_hold);
             if (ticket == reads)
                 dout[bit_index] = 1'bx;
-            #(ready - t_out_hold);
-        end else
-            #(ready);
+        end
+        wait_until(fall + ready);
         if (ticket == reads)
             dout[bit_index] = unsettled !== 1'b0 || rise_time > fall ? 1'bx : value;
     endtask

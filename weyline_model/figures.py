@@ -1,12 +1,38 @@
 import math
 
+from .terms import NAMES
 
-def t_rbl(values, supply):
-    """RBL fall from the supply to the trip point, in ns, as the model takes it."""
+# RWL at its slope between half supply and 0.9 vdd reaches the supply after
+# 1.25 times that rise
+RAMP = 1.25
+
+
+def t_charge(values, supply):
+    """Time for the read current less the keeper's to take RBL from the supply to the trip point, in ns."""
     current = values["i_read"] - values["i_keeper"]
     if current <= 0:
         return math.inf
     return values["c_rbl"] * (supply - values["v_trip"]) / current
+
+
+def t_rbl(values, supply):
+    """RBL fall from RWL at half supply to the trip point, in ns, as the model takes it.
+
+    The read current grows linearly while RWL climbs from half supply to the supply, and is whole
+    after that; a bitline that trips before RWL is up does so on the ramp.
+    """
+    charge = t_charge(values, supply)
+    ramp = RAMP * values["t_rwl_rise"]
+    if charge >= ramp / 2:
+        return ramp / 2 + charge
+    return math.sqrt(2 * ramp * charge)
+
+
+def model_terms(values, supply):
+    """Every term of the model in ns: the parameters, and the bitline fall from its equation."""
+    found = {name: values[name] for name in NAMES if name != "t_rbl"}
+    found["t_rbl"] = t_rbl(values, supply)
+    return found
 
 
 def model_access(values, supply):
@@ -26,6 +52,23 @@ def error_pct(model, transistor):
             raise ValueError(f"transistor access of a {level} is {transistor[level]}, not positive")
         errors.append(abs(model[level] - transistor[level]) / transistor[level] * 100)
     return max(errors)
+
+
+def term_errors(model, transistor):
+    """Each term's error in percent of the same interval in the transistor run.
+
+    A term whose transistor interval is not positive has no relative error, and counts as
+    infinite.
+    """
+    errors = {}
+    for name, value in transistor.items():
+        if name not in model:
+            raise ValueError(f"the model has no term {name}")
+        errors[name] = abs(model[name] - value) / value * 100 if value > 0 else math.inf
+    missing = sorted(set(model) - set(transistor))
+    if missing:
+        raise ValueError(f"the transistor run has no term {', '.join(missing)}")
+    return errors
 
 
 def lines(figures):

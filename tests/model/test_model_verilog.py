@@ -9,7 +9,7 @@ from weyline_model.stimulus import Stimulus
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on the PATH")
 
 NS = 1e-9
-ACCESS1 = 1.25
+ACCESS1 = 1.35
 ACCESS0 = 0.75
 HOLD = 0.6
 
@@ -75,7 +75,7 @@ def test_supply_enters_the_bitline_fall(cases, tmp_path):
     trace = icarus.run(params(cases), pattern([(1, 0, 1, 0)], [(5, 10)], {1: 0x0001}), tmp_path,
                        supply=1.79, stop=10 * NS)
     rise = [time for time, level in trace.bit(0) if level == "1"]
-    assert rise[-1] == pytest.approx((5 + 0.3 + 0.2 + 30 * 0.89 / 54 + 0.25) * NS, abs=1.5e-12)
+    assert rise[-1] == pytest.approx((5 + 0.3 + 0.2 + 0.1 + 30 * 0.89 / 54 + 0.25) * NS, abs=1.5e-12)
 
 
 @pytest.mark.parametrize("supply", [1.7, 1.82])
@@ -150,3 +150,87 @@ def test_write_to_an_unknown_row_spoils_every_word(cases, tmp_path):
     events = [(time, name, "x" if name == "addr2" and time == 0 else value) for time, name, value in events]
     trace = icarus.run(params(cases), Stimulus(10 * NS, 2, events, stored), tmp_path, stop=20 * NS)
     assert word(trace, 19) == "x" * 16
+
+
+INPUT_SETUP = 0.15
+INPUT_HOLD = 0.1
+
+
+def with_moves(stimulus, moves):
+    """The stimulus with more input events, each (time in ns, name, value)."""
+    events = stimulus.events + [(time * NS, name, value) for time, name, value in moves]
+    events.sort(key=lambda event: event[0])
+    return Stimulus(stimulus.period, stimulus.cycles, events, stimulus.stored)
+
+
+def test_bitline_fall_on_the_wordline_ramp(cases, tmp_path):
+    # a wordline ten times slower than the bitline charge: the bitline trips on the ramp, at
+    # sqrt(2 * 1.25 * 8 * 0.5) = sqrt(10) ns after RWL passes half supply
+    text = open(params(cases)).read().replace("t_rwl_rise = 0.16;", "t_rwl_rise = 8;")
+    folder = tmp_path / "slow"
+    folder.mkdir()
+    (folder / "weyline_params.svh").write_text(text)
+    trace = icarus.run(str(folder / "weyline_params.svh"), pattern([(1, 0, 1, 0)], [(5, 15)], {1: 0x0001}),
+                       tmp_path, stop=15 * NS)
+    rise = [time for time, level in trace.bit(0) if level == "1"]
+    assert rise[-1] == pytest.approx((5 + 0.3 + 0.2 + 10 ** 0.5 + 0.25) * NS, abs=1.5e-12)
+
+
+def written_word(cases, tmp_path, moves, address=3, word=0x1234):
+    """The word read back after a write of word whose inputs also make the given moves."""
+    cycles = [(1, 1, address, word), (1, 0, address, 0)]
+    stimulus = with_moves(pattern(cycles, [(5, 10), (15, 20)], {address: 0xffff}), moves)
+    trace = icarus.run(params(cases), stimulus, tmp_path, stop=20 * NS)
+    return word_at(trace, 19.9)
+
+
+def word_at(trace, at_ns):
+    return "".join(value(trace, bit, at_ns) for bit in reversed(range(16)))
+
+
+@pytest.mark.parametrize("at", [5 - INPUT_SETUP + 0.01, 5 - 0.01, 5 + INPUT_HOLD - 0.01])
+def test_data_moving_inside_the_window_leaves_its_bit_unknown(cases, tmp_path, at):
+    # din2 of 0x1234 is 1, and moves to 0 inside the window
+    got = written_word(cases, tmp_path, [(at, "din2", 0)])
+    expected = format(0x1234, "016b")
+    assert got == expected[:13] + "x" + expected[14:]
+
+
+@pytest.mark.parametrize("at, bit", [(5 - INPUT_SETUP - 0.01, "0"), (5 + INPUT_HOLD + 0.01, "1")])
+def test_data_moving_outside_the_window_is_taken_at_the_edge(cases, tmp_path, at, bit):
+    got = written_word(cases, tmp_path, [(at, "din2", 0)])
+    expected = format(0x1234, "016b")
+    assert got == expected[:13] + bit + expected[14:]
+
+
+def test_address_moving_inside_the_window_of_a_write_spoils_every_word(cases, tmp_path):
+    stored = {row: 0x0f0f for row in range(16)}
+    cycles = [(1, 1, 3, 0xffff), (1, 0, 9, 0)]
+    stimulus = with_moves(pattern(cycles, [(5, 10), (15, 20)], stored), [(5.05, "addr0", 0)])
+    trace = icarus.run(params(cases), stimulus, tmp_path, stop=20 * NS)
+    assert word_at(trace, 19.9) == "x" * 16
+
+
+@pytest.mark.parametrize("name, moved", [("addr1", 1), ("en", 0), ("we", 1)])
+def test_control_moving_inside_the_window_of_a_read_leaves_dout_unknown(cases, tmp_path, name, moved):
+    cycles = [(1, 0, 1, 0), (1, 0, 1, 0)]
+    stimulus = with_moves(pattern(cycles, [(5, 10), (15, 20)], {1: 0x00ff}), [(14.9, name, moved)])
+    trace = icarus.run(params(cases), stimulus, tmp_path, stop=20 * NS)
+    assert word_at(trace, 9.9) == format(0x00ff, "016b")
+    assert word_at(trace, 19.9) == "x" * 16
+
+
+def test_window_before_the_edge_reaches_up_to_the_edge(cases, tmp_path):
+    # a latch that closes 0.1 ns before the edge: a move after that but before the edge is held
+    # unknown, since the model takes its inputs at the edge
+    text = open(params(cases)).read().replace("t_setup = 0.15;", "t_setup = 0.3;").replace(
+        "t_hold = 0.1;", "t_hold = -0.1;")
+    folder = tmp_path / "early"
+    folder.mkdir()
+    (folder / "weyline_params.svh").write_text(text)
+    cycles = [(1, 1, 3, 0x1234), (1, 0, 3, 0)]
+    expected = format(0x1234, "016b")
+    for at, bit in [(4.95, "x"), (4.75, "x"), (4.65, "0"), (5.01, "1")]:
+        stimulus = with_moves(pattern(cycles, [(5, 10), (15, 20)], {3: 0xffff}), [(at, "din2", 0)])
+        trace = icarus.run(str(folder / "weyline_params.svh"), stimulus, tmp_path / f"run_{at}", stop=20 * NS)
+        assert word_at(trace, 19.9) == expected[:13] + bit + expected[14:], at

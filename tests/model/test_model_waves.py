@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from weyline_model import figures, waves
+from weyline_model import figures, terms, waves
 from weyline_model.waves import MeasurementError, ReadCase
 
 NS = 1e-9
@@ -114,9 +114,38 @@ def test_error_is_the_larger_of_the_two_values():
         figures.error_pct({1: 1.0, 0: 1.0}, {1: 1.0, 0: 0.0})
 
 
+VALUES = {"t_clk_wl": 0.3, "t_row": 0.2, "t_rwl_rise": 0.16, "c_rbl": 30, "v_trip": 0.9, "i_read": 60,
+          "i_keeper": 6, "t_sense": 0.25, "t_clk_rd": 0.4, "t_latch": 0.35, "t_out_hold": 0.6, "t_write": 1.0,
+          "t_precharge": 1.5}
+
+
 def test_model_equations():
-    values = {"t_clk_wl": 0.3, "t_row": 0.2, "c_rbl": 30, "v_trip": 0.9, "i_read": 60, "i_keeper": 6,
-              "t_sense": 0.25, "t_clk_rd": 0.4, "t_latch": 0.35}
-    assert figures.t_rbl(values, 1.8) == pytest.approx(0.5)
-    assert figures.model_access(values, 1.8) == pytest.approx({1: 1.25, 0: 0.75})
-    assert figures.t_rbl({**values, "i_keeper": 60}, 1.8) == float("inf")
+    # the charge takes 0.5 ns, and the ramp of 1.25 * 0.16 = 0.2 ns costs half of itself
+    assert figures.t_charge(VALUES, 1.8) == pytest.approx(0.5)
+    assert figures.t_rbl(VALUES, 1.8) == pytest.approx(0.6)
+    assert figures.model_access(VALUES, 1.8) == pytest.approx({1: 1.35, 0: 0.75})
+    assert figures.t_rbl({**VALUES, "i_keeper": 60}, 1.8) == float("inf")
+
+
+def test_bitline_that_trips_on_the_wordline_ramp():
+    # a ramp of 1.25 * 8 = 10 ns: the charge of 0.5 ns is delivered by sqrt(2 * 10 * 0.5) ns
+    slow = {**VALUES, "t_rwl_rise": 8.0}
+    assert figures.t_rbl(slow, 1.8) == pytest.approx(10 ** 0.5)
+    # the two branches meet where the charge takes half the ramp
+    edge = {**VALUES, "t_rwl_rise": 0.8}
+    assert figures.t_rbl(edge, 1.8) == pytest.approx(1.0)
+    assert figures.t_rbl({**edge, "t_rwl_rise": 0.8 * 1.0001}, 1.8) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_model_terms_and_their_errors():
+    model = figures.model_terms(VALUES, 1.8)
+    assert set(model) == set(terms.NAMES)
+    assert model["t_rbl"] == pytest.approx(0.6)
+    transistor = {**model, "t_rbl": 1.2, "t_sense": 0.2}
+    errors = figures.term_errors(model, transistor)
+    assert errors["t_rbl"] == pytest.approx(50.0)
+    assert errors["t_sense"] == pytest.approx(25.0)
+    assert errors["t_write"] == 0.0
+    assert figures.term_errors(model, {**model, "t_rbl": -0.1})["t_rbl"] == float("inf")
+    with pytest.raises(ValueError, match="t_latch"):
+        figures.term_errors(model, {name: value for name, value in model.items() if name != "t_latch"})

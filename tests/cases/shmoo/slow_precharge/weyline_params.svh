@@ -2,6 +2,7 @@
 vdd_characterised = 1.2;
 t_clk_wl = 0.3;
 t_row = 0.2;
+t_rwl_rise = 0.08;
 c_rbl = 45;
 v_trip = 0.6;
 i_read = 60;
@@ -12,3 +13,5 @@ t_latch = 0.35;
 t_out_hold = 0.6;
 t_write = 1.0;
 t_precharge = 2.5;
+t_setup = 0.15;
+t_hold = 0.1;
