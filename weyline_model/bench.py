@@ -1,7 +1,8 @@
 import os
 import resource
 
-from . import characterise, figures, icarus, netlists, parameters, stimulus, transistor, waves
+from . import characterise, figures, icarus, parameters, stimulus, terms, transistor, waves
+from .netlists import project_file
 
 NOTES_SHOWN = 20
 
@@ -24,17 +25,19 @@ def show_notes(notes, log):
 
 def run(setup, log):
     """The model bench at one corner; returns its figure lines."""
-    pattern = stimulus.read(netlists.project_file(*transistor.STIMULUS))
+    pattern = stimulus.read(project_file(*transistor.STIMULUS))
     log(f"model bench at {setup.label}")
 
     # one simulation at a time, so that the bench holds one core as sign-off counts it
     transistor_folder = os.path.join(setup.folder, "transistor")
-    transistor.run(setup, transistor_folder, pattern.cycles * pattern.period)
-    measured, _, notes = transistor.measure(transistor_folder, pattern.period)
-    show_notes(notes, log)
+    extended = transistor.run(setup, transistor_folder, pattern)
     log(f"transistor run: {children_cpu():.1f} s of cpu")
 
     values, diagnostics = characterise.characterise(setup, os.path.join(setup.folder, "blocks"), log=log)
+    log(f"transistor and block runs: {children_cpu():.1f} s of cpu")
+    measured, _, notes, measured_terms = transistor.measure(transistor_folder, extended, values["v_trip"])
+    show_notes(notes, log)
+
     parameter_file = parameters.write(setup.folder, values, title(setup))
     trace = icarus.run(parameter_file, pattern, os.path.join(setup.folder, "model"), supply=setup.supply)
     model_delays, model_notes = icarus.access_times(trace, pattern)
@@ -50,17 +53,28 @@ def run(setup, log):
             log(f"note: the model gave {model_ns[level]:.4g} ns for a {level}, "
                 f"its equations {equations[level]:.4g} ns")
 
+    model_terms = figures.model_terms(values, setup.supply)
+    transistor_terms = {name: value * 1e9 for name, value in measured_terms.items()}
+    errors = figures.term_errors(model_terms, transistor_terms)
+    for term in terms.TERMS:
+        log(f"{term.label}: model {model_terms[term.name]:.4g} ns, transistors "
+            f"{transistor_terms[term.name]:.4g} ns, {errors[term.name]:.3g}%")
+
     result = {
         "access_ns": max(model_ns.values()),
         "error_pct": figures.error_pct(model_ns, measured_ns),
+        "term_error_pct": max(errors.values()),
         "model_access1_ns": model_ns[1],
         "model_access0_ns": model_ns[0],
         "transistor_access1_ns": measured_ns[1],
         "transistor_access0_ns": measured_ns[0],
-        "t_rbl_ns": figures.t_rbl(values, setup.supply),
+        "t_rbl_ns": model_terms["t_rbl"],
     }
     for parameter in parameters.PARAMETERS:
         if parameter.name != "vdd_characterised":
             result[f"{parameter.name}_{parameter.unit.lower()}"] = values[parameter.name]
+    for name in terms.NAMES:
+        result[f"transistor_{name}_ns"] = transistor_terms[name]
+        result[f"{name}_error_pct"] = errors[name]
     result.update(diagnostics)
     return figures.lines(result)

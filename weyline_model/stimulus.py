@@ -42,6 +42,7 @@ class Stimulus:
     cycles: int
     events: list = field(default_factory=list)
     stored: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
 
     def initial(self, name):
         for time, signal, value in self.events:
@@ -51,6 +52,16 @@ class Stimulus:
 
     def falling_edges(self):
         return [time for time, signal, value in self.events if signal == "clk" and value == 0 and time > 0]
+
+    def level(self, name, at):
+        """The logic level of an input at a time, from its events."""
+        value = None
+        for time, signal, level in self.events:
+            if signal == name and time <= at:
+                value = level
+        if value is None:
+            raise StimulusError(f"{name} has no level at {at:g} s")
+        return value
 
 
 def transitions(name, points):
@@ -106,7 +117,8 @@ def parse(text):
     cycles = int(round(settings["cycles"]))
     if cycles != settings["cycles"] or cycles < 1:
         raise StimulusError(f"cycles = {settings['cycles']} is not a positive count")
-    return Stimulus(period=settings["period"], cycles=cycles, events=events, stored=stored)
+    return Stimulus(period=settings["period"], cycles=cycles, events=events, stored=stored,
+                    points={name: sources[name] for name in INPUTS})
 
 
 def read(path):

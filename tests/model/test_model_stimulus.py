@@ -71,3 +71,43 @@ def test_cycles_are_laid_out_like_the_bench_stimulus():
     same(enable, [(0.0, 0), (20.6 * NS, 1)])
     with pytest.raises(StimulusError):
         stimulus.from_cycles([(0, 0, 0, 0)], 10 * NS, 12 * NS)
+
+
+def test_transistor_run_adds_a_write_of_ones_to_the_far_row():
+    read_access = stimulus.read(netlists.project_file(*transistor.STIMULUS))
+    extended = transistor.added_write(read_access)
+    assert extended.cycles == 6
+    same([(time, value) for time, name, value in extended.events if name == "clk"][-2:],
+         [(100.1 * NS, 1), (110.1 * NS, 0)])
+    same([(time, value) for time, name, value in extended.events if name == "we"],
+         [(0.0, 0), (60.6 * NS, 1), (80.6 * NS, 0), (100.6 * NS, 1)])
+    same([(time, value) for time, name, value in extended.events if name == "din7"], [(0.0, 0), (100.6 * NS, 1)])
+    assert [event for event in extended.events if event[1] in ("en", "addr0") and event[0] > 90 * NS] == []
+    assert transistor.far_row_words(extended) == [0xffff, 0xffff, 0xffff, 0xffff, 0, 0, 0xffff]
+
+    lines = transistor.alter_lines(read_access, extended, 1.2)
+    assert len(lines) == 18 and lines[0].startswith("alter @vclk[pwl] = [ 0.000000e+00 1.2 ")
+    assert lines[0].endswith("1.000000e-07 0 1.002000e-07 1.2 1.100000e-07 1.2 1.102000e-07 0 ]")
+
+
+def test_transistor_cases_follow_the_stimulus():
+    extended = transistor.added_write(stimulus.read(netlists.project_file(*transistor.STIMULUS)))
+    found = transistor.cases(extended)
+    every = set(range(16))
+    (window, bits), = found["read1"]
+    assert window == pytest.approx((29.5 * NS, 40 * NS)) and set(bits) == every
+    (window, bits), = found["read0"]
+    assert window == pytest.approx((89.5 * NS, 100 * NS)) and set(bits) == every
+    (window, bits), = found["precharge"]
+    assert window == pytest.approx((39.5 * NS, 50 * NS))
+    zeros, ones = found["write"]
+    assert zeros[0] == pytest.approx((69.5 * NS, 80 * NS)) and set(zeros[1].values()) == {0}
+    assert ones[0] == pytest.approx((109.5 * NS, 120 * NS)) and set(ones[1].values()) == {1}
+    assert len(zeros[1]) == len(ones[1]) == 16
+
+
+def test_a_stimulus_that_ends_high_cannot_take_the_added_write():
+    read_access = stimulus.read(netlists.project_file(*transistor.STIMULUS))
+    read_access.points["clk"] = read_access.points["clk"][:-1]
+    with pytest.raises(StimulusError, match="falling clock edge"):
+        transistor.added_write(read_access)
