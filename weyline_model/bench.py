@@ -57,8 +57,9 @@ def run(setup, log):
     transistor_terms = {name: value * 1e9 for name, value in measured_terms.items()}
     errors = figures.term_errors(model_terms, transistor_terms)
     for term in terms.TERMS:
-        log(f"{term.label}: model {model_terms[term.name]:.4g} ns, transistors "
-            f"{transistor_terms[term.name]:.4g} ns, {errors[term.name]:.3g}%")
+        measured_term = transistor_terms.get(term.name)
+        shown = "not timed" if measured_term is None else f"{measured_term:.4g} ns"
+        log(f"{term.label}: model {model_terms[term.name]:.4g} ns, transistors {shown}, {errors[term.name]:.3g}%")
 
     result = {
         "access_ns": max(model_ns.values()),
@@ -74,7 +75,8 @@ def run(setup, log):
         if parameter.name != "vdd_characterised":
             result[f"{parameter.name}_{parameter.unit.lower()}"] = values[parameter.name]
     for name in terms.NAMES:
-        result[f"transistor_{name}_ns"] = transistor_terms[name]
+        if name in transistor_terms:
+            result[f"transistor_{name}_ns"] = transistor_terms[name]
         result[f"{name}_error_pct"] = errors[name]
     result.update(diagnostics)
     return figures.lines(result)

@@ -57,17 +57,16 @@ def error_pct(model, transistor):
 def term_errors(model, transistor):
     """Each term's error in percent of the same interval in the transistor run.
 
-    A term whose transistor interval is not positive has no relative error, and counts as
-    infinite.
+    A term that the transistor run could not time, or whose interval there is not positive, has
+    no relative error, and counts as infinite.
     """
+    unknown = sorted(set(transistor) - set(model))
+    if unknown:
+        raise ValueError(f"the model has no term {', '.join(unknown)}")
     errors = {}
-    for name, value in transistor.items():
-        if name not in model:
-            raise ValueError(f"the model has no term {name}")
-        errors[name] = abs(model[name] - value) / value * 100 if value > 0 else math.inf
-    missing = sorted(set(model) - set(transistor))
-    if missing:
-        raise ValueError(f"the transistor run has no term {', '.join(missing)}")
+    for name, value in model.items():
+        measured = transistor.get(name)
+        errors[name] = abs(value - measured) / measured * 100 if measured and measured > 0 else math.inf
     return errors
 
 

@@ -122,18 +122,24 @@ def worst(term, values):
     return min(values) if term.worst == "min" else max(values)
 
 
-def measure(waves, cases):
+def measure(waves, cases, missed=None):
     """Every term, in s, each the worst over the windows and bits of its case.
 
     cases maps each case (read1, read0, write, precharge) to a list of (window, bits), bits
-    mapping each bit timed in that window to the value written to its cell.
+    mapping each bit timed in that window to the value written to its cell. A term that can't
+    be timed raises, or, where a list is given as missed, is left out and its reason added.
     """
     figures = {}
     for term in TERMS:
-        if not cases.get(term.case):
-            raise MeasurementError(f"no {term.case} case to time the {term.label} on")
-        values = []
-        for window, bits in cases[term.case]:
-            values += intervals(waves, term, window, bits).values()
-        figures[term.name] = worst(term, values)
+        try:
+            if not cases.get(term.case):
+                raise MeasurementError(f"no {term.case} case to time the {term.label} on")
+            values = []
+            for window, bits in cases[term.case]:
+                values += intervals(waves, term, window, bits).values()
+            figures[term.name] = worst(term, values)
+        except MeasurementError as error:
+            if missed is None:
+                raise
+            missed.append(f"{term.label}: {error}")
     return figures

@@ -160,7 +160,8 @@ def cases(pattern):
 
 
 def measure(folder, pattern, trip):
-    """Worst access of a 1 and of a 0, every bit's access, notes on bits not timed, and the terms."""
+    """Worst access of a 1 and of a 0, every bit's access, notes on bits and terms not timed, and the
+    terms that were."""
     time, vectors = spice.read_table(os.path.join(folder, "transistor.txt"), VECTORS)
     supply = value_at(time, vectors["vdd"], 1e-9, name="vdd")
     if supply <= 0:
@@ -168,5 +169,7 @@ def measure(folder, pattern, trip):
     outputs = [vectors[f"dout{bit}"] for bit in range(BITS)]
     delays, notes = waves.access_times(time, vectors["clk"], outputs, supply, pattern.period)
     signals = {name: vectors[node] for name, node in SIGNALS.items()}
-    found = terms.measure(terms.Waves(time, signals, supply, trip), cases(pattern))
+    missed = []
+    found = terms.measure(terms.Waves(time, signals, supply, trip), cases(pattern), missed)
+    notes += [f"term not timed in the transistor run, {reason}" for reason in missed]
     return waves.worst_by_level(delays), delays, notes, found

@@ -102,6 +102,13 @@ def test_missing_or_flat_signals_fail():
         terms.measure(read_waves(), {"read1": [(WINDOW, BITS)]})
 
 
+def test_terms_that_cannot_be_timed_are_named_when_asked():
+    missed = []
+    found = terms.measure(read_waves(), {"read1": [(WINDOW, BITS)]}, missed)
+    assert set(found) == {"t_clk_wl", "t_row", "t_rwl_rise", "t_rbl", "t_sense"}
+    assert len(missed) == 5 and any(reason.startswith("write:") for reason in missed)
+
+
 def test_crossings_outside_the_window_are_not_taken():
     waves = read_waves()
     with pytest.raises(MeasurementError, match="rbl1 never falls"):

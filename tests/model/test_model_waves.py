@@ -147,5 +147,7 @@ def test_model_terms_and_their_errors():
     assert errors["t_sense"] == pytest.approx(25.0)
     assert errors["t_write"] == 0.0
     assert figures.term_errors(model, {**model, "t_rbl": -0.1})["t_rbl"] == float("inf")
-    with pytest.raises(ValueError, match="t_latch"):
-        figures.term_errors(model, {name: value for name, value in model.items() if name != "t_latch"})
+    untimed = figures.term_errors(model, {name: value for name, value in model.items() if name != "t_latch"})
+    assert untimed["t_latch"] == float("inf")
+    with pytest.raises(ValueError, match="t_extra"):
+        figures.term_errors(model, {**model, "t_extra": 1.0})
