@@ -41,7 +41,6 @@ SINK_TIME = 0.6
 DISCHARGED = 0.1
 SETTLE_TOLERANCE = 0.01
 
-# the window deck's offsets reach 0.1 phase either side of the edge
 WINDOW_RERUNS = 2
 
 
@@ -392,8 +391,8 @@ def run_window(setup, folder, step_scale, log):
             return window.run(setup, folder, phase, level_paths, array_nodes, ports, step_scale)
         except window.WindowError as error:
             if attempt == WINDOW_RERUNS:
-                raise MeasurementError(f"{error}, with offsets up to {window.SPAN * phase * 1e9:.3g} ns") from None
-            log(f"{error}; rerun with offsets up to {2 * window.SPAN * phase * 1e9:.3g} ns")
+                raise MeasurementError(f"{error}, with offsets from {-window.EARLY * phase * 1e9:.3g} ns") from None
+            log(f"{error}; rerun with offsets from {-2 * window.EARLY * phase * 1e9:.3g} ns")
             scale *= 2
 
 

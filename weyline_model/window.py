@@ -17,9 +17,11 @@ LATCHES.update({f"addr{bit}": f"xp.xdecoder.a{bit}" for bit in range(4)})
 LATCHES.update({f"din{bit}": f"xp.xcolumn.d{bit}" for bit in range(BITS)})
 
 # two falling edges, every input rising about the first and falling about
-# the second, each at its own offset within 0.1 phase of the edge
+# the second, each at its own offset from 0.15 phase before the edge to 0.05
+# phase after it, since the latches close before the data reaches them
 EDGES = 2
-SPAN = 0.1
+EARLY = 0.15
+LATE = 0.05
 SETTLED = 0.1
 STEPS_PER_PHASE = 400
 
@@ -36,7 +38,7 @@ class WindowError(MeasurementError):
 
 def offsets(phase):
     """Offset of each input from each falling edge, in s."""
-    grid = np.linspace(-SPAN * phase, SPAN * phase, len(LATCHES))
+    grid = np.linspace(-EARLY * phase, LATE * phase, len(LATCHES))
     return {(edge, name): float(grid[index]) for edge in range(1, EDGES + 1)
             for index, name in enumerate(LATCHES)}
 
@@ -107,14 +109,14 @@ def outcomes(time, vectors, supply, phase):
     The offset is the input pin's crossing of half supply less the clock pin's, so negative
     before the edge. An input captured its new value if the latch output is within 0.1 vdd of it
     when the clock rises again, and kept its old value if the output never strayed more than
-    0.1 vdd from the old one between SPAN phase before the edge and that rise.
+    0.1 vdd from the old one between the earliest offset and that rise.
     """
     half = supply / 2
     results = []
     for edge, fall in enumerate(edge_times(phase), start=1):
         rising = bool(edge % 2)
         rise = fall + LOW * phase
-        early = fall - 2 * SPAN * phase
+        early = fall - (EARLY + 0.05) * phase
         clock = crossing(time, vectors["clk"], half, "fall", early, rise, name=f"clk at edge {edge}")
         old, new = (0.0, supply) if rising else (supply, 0.0)
         for name, latch in LATCHES.items():

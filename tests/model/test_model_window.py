@@ -50,7 +50,7 @@ def latch_waves(capture, falling_capture=None, slow=()):
 
 
 def step():
-    return 2 * window.SPAN * PHASE / (len(window.LATCHES) - 1)
+    return (window.EARLY + window.LATE) * PHASE / (len(window.LATCHES) - 1)
 
 
 def test_window_of_a_latch_that_closes_before_the_edge():
@@ -84,9 +84,9 @@ def test_an_output_caught_half_way_widens_the_window():
 
 def test_window_beyond_the_offsets_asks_for_a_rerun():
     with pytest.raises(window.WindowError, match="was not captured"):
-        window.window(window.outcomes(*latch_waves(-0.3 * NS), SUPPLY, PHASE))
+        window.window(window.outcomes(*latch_waves(-0.45 * NS), SUPPLY, PHASE))
     with pytest.raises(window.WindowError, match="reached a latch"):
-        window.window(window.outcomes(*latch_waves(0.3 * NS), SUPPLY, PHASE))
+        window.window(window.outcomes(*latch_waves(0.2 * NS), SUPPLY, PHASE))
 
 
 def test_missing_or_stuck_outputs_fail():
