@@ -117,15 +117,17 @@ module weyline (
         if (fall_time - rise_time >= t_precharge)
             discharged = '0;
 
-        // RBL falls under the read current less the keeper's, which grows linearly while RWL
-        // climbs from half supply to the supply; a keeper as strong as the read buffer holds RBL
-        // above the trip point for good
+        // RBL falls under the read current less the keeper's. The read current grows linearly
+        // while RWL climbs from half supply to the supply, 1.25 times its rise to 0.9 vdd, so a
+        // slow wordline lets the bitline trip on the ramp. A keeper as strong as the read buffer
+        // holds RBL above the trip point for good.
         t_charge  = i_read > i_keeper ? c_rbl * (vdd - v_trip) / (i_read - i_keeper) : 1.0e9;
         t_ramp    = 1.25 * t_rwl_rise;
         t_rbl     = t_charge >= t_ramp / 2.0 ? t_ramp / 2.0 + t_charge : $sqrt(2.0 * t_ramp * t_charge);
         t_access1 = t_clk_wl + t_row + t_rbl + t_sense;
         t_access0 = t_clk_rd + t_latch;
 
+        // inputs are taken once the window has closed
         if (t_hold > 0.0)
             #(t_hold);
         en_held = held(en, en_moved);
