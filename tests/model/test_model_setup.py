@@ -71,7 +71,7 @@ def test_transistor_deck_keeps_the_sign_off_settings(tmp_path):
     original = stimulus.read(netlists.project_file(*transistor.STIMULUS))
     deck = transistor.deck(setup, original, transistor.added_write(original))
     assert deck.splitlines()[0].startswith("weyline model")
-    assert ".tran 10p 120n 0 150p" in deck and ".option klu bypass=1" in deck
+    assert ".tran 10p 120n 0 150p" in deck and ".option klu bypass=1 trtol=1" in deck
     # the stimulus is included as it stands, and the added write alters its sources before the run
     control = deck[deck.index(".control"):]
     assert control.index("alter @vclk[pwl]") < control.index("\nrun\n")
