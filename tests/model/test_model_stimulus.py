@@ -16,7 +16,7 @@ def test_read_access_stimulus():
     read_access = stimulus.read(netlists.project_file(*transistor.STIMULUS))
     assert read_access.period == pytest.approx(20 * NS)
     assert read_access.cycles == 5
-    assert read_access.stored == {15: 0xffff, 14: 0}
+    assert read_access.stored == {row: 0 for row in range(15)} | {15: 0xffff}
     assert read_access.falling_edges() == pytest.approx([(k + 0.5) * 20 * NS + 0.1 * NS for k in range(5)])
     events = [(time, value) for time, name, value in read_access.events if name == "we"]
     same(events, [(0.0, 0), (60.6 * NS, 1), (80.6 * NS, 0)])
