@@ -6,14 +6,12 @@ standby: whole macro, clock stopped high and en low, after a write and after a r
 
 .save v(clk) v(vdd) i(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6)
-+ v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13)
-+ v(xdut.rbl14) v(xdut.rbl15) v(xdut.xarray.xr15c0_q) v(xdut.xarray.xr15c1_q)
-+ v(xdut.xarray.xr15c2_q) v(xdut.xarray.xr15c3_q) v(xdut.xarray.xr15c4_q) v(xdut.xarray.xr15c5_q)
-+ v(xdut.xarray.xr15c6_q) v(xdut.xarray.xr15c7_q) v(xdut.xarray.xr15c8_q) v(xdut.xarray.xr15c9_q)
-+ v(xdut.xarray.xr15c10_q) v(xdut.xarray.xr15c11_q) v(xdut.xarray.xr15c12_q)
-+ v(xdut.xarray.xr15c13_q) v(xdut.xarray.xr15c14_q) v(xdut.xarray.xr15c15_q)
-+ v(xdut.xarray.xr14c0_q) v(xdut.xarray.xr14c15_q)
++ v(xdut.xarray.xr15c0_q) v(xdut.xarray.xr15c1_q) v(xdut.xarray.xr15c2_q) v(xdut.xarray.xr15c3_q)
++ v(xdut.xarray.xr15c4_q) v(xdut.xarray.xr15c5_q) v(xdut.xarray.xr15c6_q) v(xdut.xarray.xr15c7_q)
++ v(xdut.xarray.xr15c8_q) v(xdut.xarray.xr15c9_q) v(xdut.xarray.xr15c10_q)
++ v(xdut.xarray.xr15c11_q) v(xdut.xarray.xr15c12_q) v(xdut.xarray.xr15c13_q)
++ v(xdut.xarray.xr15c14_q) v(xdut.xarray.xr15c15_q) v(xdut.xarray.xr14c0_q)
++ v(xdut.xarray.xr14c15_q)
 * bypass is left off, because it moved the nanoampere leakage figure with
 * the step bound; gear keeps the trapezoidal rule's ringing out of the
 * supply current, which swung by microamperes from point to point; with ones
@@ -61,11 +59,10 @@ foreach cycle 1 3
   end
 end
 
-* the write must have cleared every bit of row 15, and the read of row 14
-* must have pulled every read bitline low and left every dout high
+* the write must have cleared every bit of row 15, and the read of it must
+* have taken every dout from the 1 that it held low
 let failed = 0
 let write_end = 1.5 * period - 1e-9
-let read_start = 2.5 * period
 let read_end = 3.5 * period - 1e-9
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = 99
@@ -73,14 +70,14 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if level > supply / 2 or level < -1
     let failed = failed + 1
   end
-  let level = 99
-  meas tran level min v(xdut.rbl$bit) from=$&read_start to=$&read_end > /dev/null
-  if level > supply / 2
+  let level = -99
+  meas tran level find v(dout$bit) at=$&write_end > /dev/null
+  if level < supply / 2
     let failed = failed + 1
   end
-  let level = -99
+  let level = 99
   meas tran level find v(dout$bit) at=$&read_end > /dev/null
-  if level < supply / 2
+  if level > supply / 2 or level < -1
     let failed = failed + 1
   end
 end
@@ -92,7 +89,7 @@ foreach bit 0 15
   end
 end
 if failed > 0
-  echo "error: $&failed cell, bitline or dout levels do not show the write and the read"
+  echo "error: $&failed cell or dout levels do not show the write and the read"
   quit 1
 end
 

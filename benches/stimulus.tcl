@@ -207,14 +207,13 @@ puts $channel "* both write bitlines high at the start"
 puts $channel [card [concat .ic $levels]]
 close $channel
 
-# standby: the far row written with zeros over fifteen rows of ones, then a
-# row of ones read, each followed by a long idle with the clock high; the
-# idle cycles hold we, addr and din at 1, the input value that leaks more
-# in every latch
+# standby: the far row written with zeros over fifteen rows of ones and then
+# read, each followed by a long idle with the clock high; the idle cycles
+# hold we, addr and din at 1, the input value that leaks more in every latch
 set standby_period 10e-6
 set standby_idle [idle 1 15 0xffff]
 stimulus standby $standby_period [expr {$standby_period / 2 + 0.5e-9}] \
-    [list [write 15 0] $standby_idle [read 14 0xffff] $standby_idle]
+    [list [write 15 0] $standby_idle [read 15 0] $standby_idle]
 set standby_words {}
 for {set row 0} {$row < 16} {incr row} {
     lappend standby_words [list $row 0xffff]
