@@ -42,7 +42,7 @@ foreach cycle 1 3
   let early = 1
   meas tran late avg i(vdd) from=$&middle to=$&stop > /dev/null
   meas tran early avg i(vdd) from=$&start to=$&middle > /dev/null
-  if late > 0 or early > 0
+  if late >= 0 or early >= 0
     echo "error: no supply current in idle cycle $cycle"
     quit 1
   end
