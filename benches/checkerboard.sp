@@ -11,7 +11,7 @@ checkerboard: a checkerboard and its inverse through all 16 words at 25 MHz
 * a bit count strobed about 15 ns after the slowest read, so the truncation
 * error is trusted further (trtol 20 for 7) and Newton stops at reltol 2e-3
 .option trtol=20 reltol=2e-3
-.tran 10p 2.6u 0 4n
+.tran 10p 2.6u 0 4n uic
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ disturb: stored nodes of the selected row during a read
 + v(xdut.xarray.xr15c12_qb) v(xdut.xarray.xr15c13_q) v(xdut.xarray.xr15c13_qb)
 + v(xdut.xarray.xr15c14_q) v(xdut.xarray.xr15c14_qb) v(xdut.xarray.xr15c15_q)
 + v(xdut.xarray.xr15c15_qb)
-.tran 10p 100n 0 200p
+.tran 10p 100n 0 200p uic
 
 .control
 set num_threads=1

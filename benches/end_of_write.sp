@@ -8,7 +8,7 @@ end_of_write: written wordline off before precharge and the latches reopen
 * the gaps are a quarter of a nanosecond, so reltol is ten times tighter;
 * the truncation error then sets the step near the edges, not the bound
 .option reltol=1e-4
-.tran 10p 50n 0 1.6n
+.tran 10p 50n 0 1.6n uic
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ input_hold: every input changes 0.2 ns after the falling clock edge
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
 * a bit count, so the truncation error is trusted further (trtol 20 for 7)
 .option trtol=20
-.tran 10p 400n 0 2n
+.tran 10p 400n 0 2n uic
 
 .control
 set num_threads=1

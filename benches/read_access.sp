@@ -6,7 +6,7 @@ read_access: far row, 1 after 0, 1 after 1 and 0 after 1
 
 .save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.tran 10p 100n 0 150p
+.tran 10p 100n 0 150p uic
 
 .control
 set num_threads=1
@@ -17,8 +17,8 @@ let half = supply / 2
 * reads in cycles 1 (1 after 0), 2 (1 after 1) and 4 (0 after 1); the
 * previous value comes from the reads of cycles 0, 1 and 2, and must hold
 * from the rising edge that starts the read cycle's precharge, or from the
-* write of cycle 3, up to the falling edge; cycle 0 reads from the
-* operating point, with no idle cycle before it
+* write of cycle 3, up to the falling edge; cycle 0 reads the stored word
+* from the start, with no idle cycle before it
 compose cases values 1 2 4
 compose levels values 1 1 0
 compose previous values 0 1 1

@@ -8,7 +8,7 @@ rw50: alternate writes and reads of all 16 words at 50 MHz
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
-.tran 10p 1280n 0 2n
+.tran 10p 1280n 0 2n uic
 
 .control
 set num_threads=1

@@ -14,27 +14,25 @@ standby: whole macro, clock stopped high and en low, after a write and after a r
 + v(xdut.xarray.xr14c15_q)
 * bypass is left off, because it moved the nanoampere leakage figure with
 * the step bound; gear keeps the trapezoidal rule's ringing out of the
-* supply current, which swung by microamperes from point to point; with ones
-* stored the operating point's direct Newton run never converges and
-* spends 100 iterations before gmin stepping, so noopiter goes straight to
-* gmin stepping; the figure is an average over idle time, so the truncation
-* error may be trusted further at the edges (trtol 20 for 7)
-.option klu method=gear trtol=20 noopiter
-.tran 10p 35u 0 250n
+* supply current, which swung by microamperes from point to point; the
+* figure is an average over idle time, so the truncation error may be
+* trusted further at the edges (trtol 20 for 7)
+.option klu method=gear trtol=20
+.tran 10p 45u 0 250n uic
 
 .control
 set num_threads=1
 run
 meas tran supply find v(vdd) at=1n > /dev/null
 
-* the idle cycles 1 and 3 follow the write and the read; each figure is
+* the idle cycles 2 and 4 follow the write and the read; each figure is
 * the last 0.5 us of the idle cycle's clock-high phase, and the 0.5 us
 * before must agree within 1%, or within 0.1 nA at the slow corners, which
 * idle at a few nanoamperes that still fall slowly after 5 us
 let window = 0.5e-6
 let after_write = 0
 let after_read = 0
-foreach cycle 1 3
+foreach cycle 2 4
   let stop = ($cycle + 0.5) * period - 1e-9
   let middle = stop - window
   let start = stop - 2 * window
@@ -52,7 +50,7 @@ foreach cycle 1 3
     echo "error: idle cycle $cycle has not settled, $&early_ua uA then $&late_ua uA"
     quit 1
   end
-  if $cycle eq 1
+  if $cycle eq 2
     let after_write = -1e6 * late
   else
     let after_read = -1e6 * late
@@ -62,8 +60,8 @@ end
 * the write must have cleared every bit of row 15, and the read of it must
 * have taken every dout from the 1 that it held low
 let failed = 0
-let write_end = 1.5 * period - 1e-9
-let read_end = 3.5 * period - 1e-9
+let write_end = 2.5 * period - 1e-9
+let read_end = 4.5 * period - 1e-9
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = 99
   meas tran level find v(xdut.xarray.xr15c{$bit}_q) at=$&write_end > /dev/null

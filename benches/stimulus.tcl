@@ -107,8 +107,8 @@ proc stimulus {name period launch cycles} {
 
 # stored words at the start, appended to a stimulus as .ic lines on the
 # nodes of the array's flat extraction, where q of cell xr0c0 is xr0c0_q;
-# words is a list of {row word}. Each .ic node costs the operating point
-# about 0.1 s in the macro, so only q is set and the cell sets qb.
+# words is a list of {row word}. Both q and qb are set, because the macro
+# decks start their transient from these values with uic (benches/macro.inc).
 proc stored {name words} {
     global out bits
     set channel [open $out/$name.sp a]
@@ -119,6 +119,7 @@ proc stored {name words} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set value [expr {($word >> $bit) & 1}]
             lappend levels "v(xdut.xarray.xr${row}c${bit}_q)=[level $value]"
+            lappend levels "v(xdut.xarray.xr${row}c${bit}_qb)=[level [expr {!$value}]]"
         }
         puts $channel [card [concat .ic $levels]]
     }
@@ -248,13 +249,14 @@ puts $channel "* both write bitlines high at the start"
 puts $channel [card [concat .ic $levels]]
 close $channel
 
-# standby: the far row written with zeros over fifteen rows of ones and then
-# read, each followed by a long idle with the clock high; the idle cycles
-# hold we, addr and din at 1, the input value that leaks more in every latch
+# standby: a read of ones sets every dout high; then the far row is written
+# with zeros over fifteen rows of ones and read, each followed by a long
+# idle with the clock high; the idle cycles hold we, addr and din at 1, the
+# input value that leaks more in every latch
 set standby_period 10e-6
 set standby_idle [idle 1 15 0xffff]
 stimulus standby $standby_period [expr {$standby_period / 2 + 0.5e-9}] \
-    [list [write 15 0] $standby_idle [read 15 0] $standby_idle]
+    [list [read 14 0xffff] [write 15 0] $standby_idle [read 15 0] $standby_idle]
 set standby_words {}
 for {set row 0} {$row < 16} {incr row} {
     lappend standby_words [list $row 0xffff]

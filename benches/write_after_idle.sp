@@ -11,7 +11,7 @@ write_after_idle: far row written with both write bitlines high, every row read 
 + v(xdut.wbl0) v(xdut.wblb0)
 * a bit count, so the truncation error is trusted further (trtol 20 for 7)
 .option trtol=20
-.tran 10p 360n 0 2n
+.tran 10p 360n 0 2n uic
 
 .control
 set num_threads=1

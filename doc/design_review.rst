@@ -302,7 +302,9 @@ Review of the model and the self-test
 
 The model, the sequencer and its flow were read against the plan with
 their first runs (``signoff sim`` of the benches model, bist, bist_reset
-and bist_flow at tt, and of model at ss, 1.2 V, 70 C).
+and bist_flow at tt, and of model at ss, 1.2 V, 70 C). Its items are
+numbered M1 to M4, apart from the numbers of the design review of the
+architecture, whose third review uses 28 to 43.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +315,7 @@ and bist_flow at tt, and of model at ss, 1.2 V, 70 C).
      - Severity
      - Fix or reason
      - Covered by
-   * - 28
+   * - M1
      - The sequencer compared dout in the cycle that captured it. With
        dout valid 8 ns after the falling edge, the compare had 2 ns, and
        the flow gave -5.5 ns of setup slack at ss_n40C_1v28.
@@ -322,26 +324,220 @@ and bist_flow at tt, and of model at ss, 1.2 V, 70 C).
        with the expected word takes the next cycle. A test takes one
        cycle more.
      - ``bist_setup_slack`` (0.586 ns in the first run after the fix).
-   * - 29
+   * - M2
      - The model's RWL delay ended at half supply, but the bitline
        equation assumes the read buffer's full current, so the model read
        6.6% fast at tt (1.103 against 1.181 ns).
      - minor
      - t_row ends when the far row's RWL reaches 0.9 vdd.
      - ``model_agreement``.
-   * - 30
+   * - M3
      - The keeper limiter slip moves the model's keeper current 2.5 to
        3.2 times, but its read access by only 0.4 to 1.1%, because the
        read current is 12 to 30 times larger, so no model row fails under
        it.
      - minor
-     - None. The slip keeps its one entry, on ``keeper_ratio``, and its
-       model figures are recorded in doc/failures.rst.
-     - Open: listed in ``signoff/pending`` as keeper_model_fault.
-   * - 31
+     - The slip keeps its one entry, on ``keeper_ratio``, and its model
+       figures are recorded in doc/failures.rst. A slip that the model
+       catches was planted in the sense stage (item 34 below).
+     - Closed by fault ``sense_latch_input_long`` on ``model_access``.
+   * - M4
      - Icarus read a concatenation of the sequencer's outputs with fail
        unknown as all zeros, so an unknown output could pass the reset
        test.
      - minor
      - The reset test and the bench check each output on its own.
      - ``bist_reset``.
+
+Third review: the signed-off macro
+----------------------------------
+
+The signed-off macro was read and run against the specification: its
+netlists, layout, benches, model and self-test. Items 28 to 43 are those
+of the design review of the architecture, third review. Figures below come
+from the CI run named in the README's results unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 28
+     - ``make`` stopped on a clean clone, because ``all`` built the cells
+       and netlists but not the array's layout, whose extraction rw50
+       simulates.
+     - serious
+     - ``all`` builds the layout too.
+     - The README's two commands, run in a fresh clone with an empty HOME
+       (wall times in the README).
+   * - 29
+     - Mirroring the odd columns joined the q half's source diffusions to
+       the neighbour's, while the qb half ended 0.285 um past its gate, so
+       every interior cell carried a threshold offset (13 mV on the
+       pull-downs and 25 mV on the pull-ups at tt with the drawn SA and
+       SB), and the edge columns differed from the rest. The read
+       wordline coupled 73 and 96 aF a cell onto q and qb.
+     - serious
+     - Each half of the 6T core is its own diffusion island, ending
+       0.265 um past its outer gates, in every cell; only the read stack
+       shares its vss contact with the next column. All 256 cells extract
+       the same areas and perimeters in both halves, so the factorial
+       margins needed no rerun with drawn SA and SB. The read wordline
+       runs below the write wordline, which cut its coupling to 44 and
+       6 aF a cell. The cell is 4.84 um by 3.535 um.
+     - ``tests/layout/test_layout_halves.py`` (Magic extraction of an
+       interior and an edge cell: equal source and drain areas and
+       perimeters between the halves), DRC and LVS in ``signoff run
+       signoff/weyline_array.toml``, and rows ``read_disturb`` and
+       ``read_disturb_cold``.
+   * - 30
+     - ``keeper_hold`` was judged at ff and sf, but its fs run gave the
+       lowest hold (484.7 mV); ``keeper_ratio`` was judged at fs, but its
+       ff run gave the lowest ratio (26.21).
+     - serious
+     - Both rows are judged at ff, sf and fs, all at 70 C, the three
+       corners the keeper bench runs; their reasons and the notes in
+       doc/crossings.rst say where each worst case lies.
+     - ``keeper`` (rows ``keeper_ratio`` and ``keeper_hold``).
+   * - 31
+     - ``supply_current`` came from a round in which each write rewrote
+       the stored word and successive reads differed in 2 bits.
+     - serious
+     - rw50 keeps its address round, with its own count of bits, and
+       averages the supply current over a second round in which every
+       write flips its whole word and every read toggles every dout bit.
+       The project row ``supply_round`` counts that round's reads, so that
+       the figure comes from the round as planned. The datasheet gives the
+       current of both rounds.
+     - rw50 (rows ``function_tt``, ``supply_current`` and
+       ``supply_round``).
+   * - 32
+     - No figure gave the whole macro's standby current; the first
+       measurement at ff, 1.8 V, 70 C was 3.89 uA, mostly in the decoder,
+       control and latches.
+     - serious
+     - Bench ``standby``: the whole macro with the clock stopped high and
+       en low, after a write and after a read, each followed by a 10 us
+       idle cycle and judged only when its last two half-microsecond
+       averages agree. Project
+       row ``standby_current``, at most 2 uA at every corner. It first gave
+       4.27 uA at ff with every cell stored; two recorded attempts cut
+       it (row driver pull-ups and its NOR pfet at 0.18 um long, 1.83 uA;
+       the latches' pfets and the control's holding pfets at 0.18 um,
+       0.70 uA), with every row still met.
+     - ``standby`` (row ``standby_current``) and
+       ``tests/benches/test_standby_deck.py``.
+   * - 33
+     - signoff printed SIGNOFF PASS with keeper_model_fault pending, while
+       the README said a pending row held the verdict at OPEN.
+     - serious
+     - The README says which pending keys hold back the verdict (those
+       with a colon) and which do not, and that CI prints the pending
+       list beside both verdicts. The missing fault is built (item 34),
+       and ``signoff/pending`` is empty.
+     - ``.ci/run``, which prints the list and both verdicts.
+   * - 34
+     - No model row caught a circuit slip.
+     - serious
+     - Fault ``sense_latch_input_long``: the output latch's input
+       pull-up in the sense stage typed 2.0 um long instead of 0.2 um. It carries the model's
+       read access at ss, 1.2 V, 70 C to 8.74 ns (the transistors read
+       in 9.00 ns), over the 8 ns of ``model_access``. keeper_model_fault
+       is no longer pending.
+     - Fault ``sense_latch_input_long`` on row ``model_access``.
+   * - 35
+     - With the RWL pull-up ten times narrow, RBL tripped before RWL
+       reached 0.9 vdd, and the model bench stopped with both rows not
+       measured.
+     - serious
+     - Every term's crossings are found in a window from the clock edge,
+       without assuming the order of RWL and RBL; the bitline fall starts
+       on the wordline's ramp, which the model now carries as
+       t_rwl_rise.
+     - ``tests/model/test_model_terms.py`` (a bitline that trips before
+       its wordline is up, and one that trips before half of it) and
+       ``tests/model/test_model_verilog.py``.
+   * - 36
+     - A read of 0 took the block run's own delay, and for a read of 1
+       only the bitline fall was computed; that equation was 49% above
+       the block's own fall at tt, hidden in the total.
+     - serious
+     - The model bench prints every term (clock to wordline, wordline,
+       bitline fall, sense, clock to rd_en, latch, write, precharge,
+       output hold) against the same interval in its transistor run of
+       the whole macro, which adds a write of ones. The bitline fall
+       follows the read current over the wordline's ramp. Project row
+       ``model_terms``, the largest term error, at most 15% at tt.
+     - ``model`` (rows ``model_terms``, ``model_agreement`` and
+       ``model_access``) and ``tests/model/test_model_terms.py``.
+   * - 37
+     - The self-test bench passed a sequencer with elements 3 and 4
+       ascending, or with the final read dropped.
+     - serious
+     - The bench's faulty memories add a transition fault (word 10,
+       bit 13 cannot rise) and a coupling between words (bit 15 of word
+       4 falling sets bit 15 of word 12), which only the final read after
+       the down elements sees. Both weaker sequencers are kept as test
+       patches that the bench must fail. The transition fault is caught
+       by all three marches, as by any march that reads each value after
+       writing it; the coupling is what the weaker marches miss.
+     - ``bist`` (row ``bist_bench``) and
+       ``tests/bist/test_bist_runner.py`` (the two patches in
+       tests/cases/bist).
+   * - 38
+     - The flow script timed the sequencer again in a second OpenROAD
+       session.
+     - minor
+     - It reads the worst setup and hold slack from the stock flow's
+       final metrics and the violations from its route report; a report
+       that is missing, cut short or unreadable fails the bench.
+     - ``bist_flow`` and ``tests/flow/test_flow_figures.py``.
+   * - 39
+     - The model sampled its inputs exactly at the falling edge.
+     - minor
+     - The model takes the setup and hold window measured on the
+       transistors by its block runs; an input that moves inside it
+       leaves dout or the stored words unknown.
+     - ``tests/model/test_model_window.py`` and
+       ``tests/model/test_model_verilog.py``.
+   * - 40
+     - Decks without ``.ic`` started the array at its metastable point.
+     - minor
+     - Every macro stimulus sets q and qb of every cell with ``.ic``, and
+       every macro deck starts its transient from them with ``uic``.
+     - Every macro bench; the stimuli are checked against their generator
+       in CI.
+   * - 41
+     - The sampler's read decks drove RWL and the sense input from ideal
+       sources.
+     - minor
+     - The read deck fires the row driver through 500 ohm with the drawn
+       RWL wire and the rest of the row as load; the read path deck
+       drives rd_en and the sense input through 500 ohm, with the read
+       bitline's wire and sixteen cells on the sense input.
+     - ``factorial`` (row ``read_margin``) and ``tests/yield``.
+   * - 42
+     - The output hold time came from the model alone, and keeper.sp used
+       a 7.68 fF read bitline.
+     - minor
+     - read_access prints the output hold on transistors, and the project
+       row ``output_hold`` holds it above 0 at ss and ff. keeper.sp takes
+       the read bitline's extracted wire of the redrawn array, 12.72 fF.
+     - ``read_access`` (row ``output_hold``) and ``keeper``.
+   * - 43
+     - Each read bitline runs 0.30 um from its own WBLB, so a write dips an
+       idle read bitline.
+     - minor
+     - Holds as it is: the write bitlines are quiet during a read, and a
+       read that follows a write starts from a precharged bitline. The
+       redrawn array couples 4.23 fF of the read bitline's 12.72 fF to
+       its WBLB. Issue 14's periphery keeps RBL away from the write
+       bitlines outside the array.
+     - ``checkerboard`` at every corner, which reads each word right after
+       a write to another, and rw50's supply round, in which every write
+       flips its whole word.

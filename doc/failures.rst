@@ -325,7 +325,9 @@ The model's row delay first ended when the far row's RWL crossed half
 supply. The bitline equation assumes the read buffer's full current,
 which flows only once RWL is near vdd, so the model read a 1 at tt in
 1.103 ns against the transistors' 1.181 ns. t_row now ends at 0.9 vdd,
-and the model reads 1.197 ns.
+and the model reads 1.197 ns. That fix was later replaced: t_row again
+ends at half supply, and the bitline fall starts on the wordline's ramp
+(see "Model terms hidden in its total" below).
 
 Model block decks slow to expand
 --------------------------------
@@ -365,7 +367,8 @@ to 1.1%, because the nominal read current is 12 to 30 times the slipped
 keeper's. The model follows the transistors (1.202 against 1.183 ns, and
 3.666 against 3.676 ns), so model_agreement does not fail, and neither
 does model_access. No model row fails under the slip, so it has no second
-fault entry.
+fault entry; a slip in the sense stage is planted for the model instead
+(see "A circuit slip that the model catches" below).
 
 Cost of the whole sign-off with the model and the sequencer
 -----------------------------------------------------------
@@ -497,15 +500,27 @@ Cells left at their metastable point
 Decks without ``.ic`` started every row that they did not write at the
 operating point that ngspice found, and at ff that left cells with
 q = qb = 0.684 V, each drawing about 1.8 mA, so the rows that a bench never
-wrote were undefined. Every macro stimulus now sets node q of every cell
+wrote were undefined. Every macro stimulus now sets q and qb of every cell
 with ``.ic``, and each row starts from the inverse of its first write where
-it is written. An ``.ic`` node is costly in the operating point, because
-ngspice clears its matrix row once for every node of the circuit at each
-iteration: in ngspice runs of the disturb deck at tt, 256 nodes took the
-analysis from 3.0 to 14.7 s. Starting with ``uic`` would avoid the cost but
-start the periphery from 0 V everywhere, so the benches keep the operating
-point. rw50 sets its sixteen words by ``.ic`` instead of writing them,
-which saves 16 cycles.
+it is written. rw50 sets its sixteen words by ``.ic`` instead of writing
+them, which saves 16 cycles.
+
+An ``.ic`` node is costly in the operating point, because ngspice clears
+its matrix row once for every node of the circuit at each iteration: in
+ngspice runs of the disturb deck at tt, 256 nodes took the analysis from
+3.0 to 14.7 s, and in the full sign-off run at 6bcb983 (q alone set, the
+operating point kept) the whole run took 185.5 CPU minutes, over the
+budget of 150. In ngspice runs of copies of that run's end_of_write deck
+at ff, under signoff's start-up file, the deck took 73.0 s of user time
+with the operating point held at the 256 q nodes, 42.9 s with no ``.ic``,
+and 41.8 s with q and qb set and ``uic``, which skips the operating point;
+the gaps were 0.27977 and 0.29525 ns, 0.27976 and 0.29524, and 0.27978 and
+0.29526. Every macro deck, and the model bench's transistor run, now
+starts with ``uic``: the cells from their stored values and the
+periphery from 0 V, which it leaves within the first clock-high phase,
+before any judged cycle. The standby bench had relied on the operating
+point to leave dout high before its read of zeros, so it now opens with a
+read of a row of ones, one 10 us cycle more.
 
 Supply current from a round that hardly switched
 ------------------------------------------------
@@ -568,3 +583,85 @@ the stock flow's final metrics (6_report.json) and the violations from its
 route report, and a report that is missing, cut short or unreadable fails
 the bench. The slacks are those of the second session (0.586 and
 0.113 ns).
+
+Standby current of the whole macro over its limit
+-------------------------------------------------
+
+The whole macro at ff, 1.8 V, 70 C, with the clock stopped high and en
+low, first settled at 4.27 uA with every cell holding a stored word,
+against the 2 uA that the project row standby_current applies (the
+specification's leakage limit, taken for the whole macro). Split by block
+in ngspice runs of copies of the standby deck at ff, the row drivers took
+2.45 uA, the input and output latches 1.10 uA and the control 0.65 uA.
+In standby every row driver holds its wide RWL and WWL pull-downs on and
+its pull-ups off, and each latch holds one pfet off across the supply, so
+their subthreshold current dominates; a channel 0.18 um long instead of
+0.15 um cuts it severalfold at the cost of a little drive.
+
+- Attempt 1: the row driver's RWL pull-up (M9, 4.2/0.15 to 5.6/0.18, wider
+  to keep its drive), WWL pull-up (M15, 4.2/0.15 to 4.2/0.18) and the NOR's late-input
+  pfet (M2, 2.0/0.15 to 2.6/0.18). 1.83 uA at ff; every row met.
+- Attempt 2: the pfets of the input latches (M5, M10 at 1.7/0.18, M16 and
+  M18) and the control's holding pfets (M20, M24, M34) at 0.18 um. 0.70 uA
+  at ff (row drivers 0.013, latches 0.029, control 0.597 uA); every row
+  met.
+
+The row is met after the second attempt. In ``signoff sim`` runs before
+the bench started from ``uic`` the other corners gave 0.0091 (tt),
+0.0025 (ss), 0.0027 (sf) and 0.108 uA (fs); at ss and sf the current was
+still falling by about 0.1 nA a microsecond at the end of its idle cycle,
+so those two are upper bounds, which the bench's settle check allows
+below 0.1 nA of change. Halving the bound from 250 to 125 ns moved the ff
+figure from 0.701169 to 0.70119 uA.
+
+Model bench stopped by a slow read wordline
+-------------------------------------------
+
+With the row driver's RWL pull-up ten times narrow, RBL tripped 5.56 ns
+after the edge, but RWL reached 0.9 vdd only at 6.81 ns. The block
+measurements searched for the trip after that point, the bench stopped
+after two reruns, and both model rows printed "not measured", although the
+transistors read in 6.92 ns. Every term is now defined once, by two
+crossings that are each searched over the whole phase of their case, so no
+term assumes the order of its signals, and an interval may come out
+negative. The project's tests time a bitline that trips before its
+wordline is up, and one that trips before half of it.
+
+Model terms hidden in its total
+-------------------------------
+
+For a read of 0 the model took the block run's own measured delay, and for
+a read of 1 it computed only the bitline fall, whose equation was 49%
+above the block run's own fall at tt; the total agreed with the
+transistors within 2.28% because the other terms were measured ones. The
+bitline equation assumed the read buffer's whole current from the moment
+RWL reached 0.9 vdd, while the buffer conducts as RWL climbs. The model
+now takes the bitline fall from RWL at half supply: the read current,
+less the keeper's, grows along the wordline's ramp (t_rwl_rise, from half
+supply to 0.9 vdd, stretched by 1.25 to the rail) and is whole after it,
+so a bitline that trips on the ramp does so after sqrt(2 ramp t_charge).
+The model bench prints every term against the same interval in its
+transistor run of the whole macro, which adds a write of ones to the
+read_access stimulus so that the write and the precharge are timed too,
+and the project row model_terms holds the largest error to 15% at tt.
+
+The transistor run first used the read_access deck's settings, and the
+terms, intervals of 0.1 to 0.4 ns, moved by up to 4% between bounds of 75
+and 37.5 ps, because the truncation error set the step at the edges; at
+trtol=1 they move by under 0.9%. model_terms is a percentage of such
+short intervals, so the same halving moves it by about 0.7 percentage
+points (about 12% of its value, against a limit of 15% that it meets by
+about 11 points); the 2% rule is met by every term and by both access
+times, but not by the term error expressed as a fraction of itself.
+
+A circuit slip that the model catches
+-------------------------------------
+
+No model row failed under any planted slip, because the model tracks the
+transistors and model_access fails only for a slip that slows the
+transistors past 8 ns at ss, 1.2 V, 70 C. The slip planted for the model is
+the output latch's input pull-up in the sense stage (M5, whose gate is
+sn) typed 2.0 um long instead of 0.2 um: in a read of 0 after a 1 the
+latch node rises and dout falls several times more slowly. Its model
+reads in 8.74 ns at ss, 1.2 V, 70 C and its transistors in 9.00 ns, so
+model_access fails; the keeper slip stays on keeper_ratio.

@@ -8,7 +8,7 @@ INPUTS = ("clk", "en", "we") + tuple(f"addr{bit}" for bit in range(4)) + tuple(f
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SOURCE = re.compile(r"^v(\w+)\s+\S+\s+0\s+pwl\s*\((.*)\)\s*$", re.IGNORECASE)
-STORED = re.compile(r"^v\(xdut\.xarray\.xr(\d+)c(\d+)_q\)=(\S+)$", re.IGNORECASE)
+STORED = re.compile(r"^v\(xdut\.xarray\.xr(\d+)c(\d+)_(q|qb)\)=(\S+)$", re.IGNORECASE)
 PARAMETER = re.compile(r"^\.csparam\s+(\w+)\s*=\s*(\S+)$", re.IGNORECASE)
 
 
@@ -80,6 +80,8 @@ def parse(text):
     settings = {}
     sources = {}
     stored = {}
+    given = set()
+    inverse = {}
     for line in cards(text):
         setting = PARAMETER.match(line)
         if setting:
@@ -99,10 +101,17 @@ def parse(text):
                 if not match:
                     raise StimulusError(f"initial condition {item} is not a stored bit of the array")
                 row, bit = int(match.group(1)), int(match.group(2))
-                value = logic_level(match.group(3))
+                value = logic_level(match.group(4))
                 if value is None or not 0 <= row < 16 or not 0 <= bit < BITS:
                     raise StimulusError(f"initial condition {item} is out of range")
-                stored[row] = stored.get(row, 0) | (value << bit)
+                if match.group(3).lower() == "qb":
+                    inverse[(row, bit)] = value
+                else:
+                    stored[row] = stored.get(row, 0) | (value << bit)
+                    given.add((row, bit))
+    for (row, bit), value in inverse.items():
+        if (row, bit) not in given or ((stored[row] >> bit) & 1) == value:
+            raise StimulusError(f"qb of row {row}, bit {bit} is not the inverse of its q")
     for key in ("period", "cycles"):
         if key not in settings:
             raise StimulusError(f"the stimulus gives no {key}")

@@ -44,7 +44,8 @@ def full(text):
 
 
 def test_small_stimulus_parses():
-    small = stimulus.parse(full(TEXT + ".ic v(xdut.xarray.xr3c5_q)={vdd} v(xdut.xarray.xr3c0_q)=0\n"))
+    small = stimulus.parse(full(TEXT + ".ic v(xdut.xarray.xr3c5_q)={vdd} v(xdut.xarray.xr3c5_qb)=0 "
+                                       "v(xdut.xarray.xr3c0_q)=0\n"))
     assert small.period == pytest.approx(10 * NS)
     assert small.stored == {3: 1 << 5}
     same([(time, value) for time, name, value in small.events if name == "clk"], [(0.0, 1), (5.1 * NS, 0)])
@@ -57,6 +58,8 @@ def test_small_stimulus_parses():
     (full(TEXT.replace("5.2n 0", "5.2x 0")), "suffix"),
     (full(TEXT.replace("5.2n 0", "5.2n 1.1")), "level"),
     (full(TEXT + ".ic v(xdut.wbl0)={vdd}\n"), "stored bit"),
+    (full(TEXT + ".ic v(xdut.xarray.xr3c5_q)={vdd} v(xdut.xarray.xr3c5_qb)={vdd}\n"), "inverse"),
+    (full(TEXT + ".ic v(xdut.xarray.xr3c5_qb)=0\n"), "inverse"),
 ])
 def test_garbled_stimulus_fails(text, message):
     with pytest.raises(StimulusError, match=message):
