@@ -20,7 +20,10 @@ Each crossing is one command from the project root:
        read_access input_hold disturb --corner CORNER --at vdd=VDD --at temp=TEMP --samples 0
 
 Every block worked at every crossing, and no row was missed. No circuit
-was changed.
+was changed. These runs were recorded in commit cb753de, before the third
+review redrew the bit cell, moved the read wordline and lengthened the
+periphery's standby pfets; they have not been run again since, and the
+figures below are those runs'.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +115,8 @@ point. At the fast pfet corner each passes about 20 nA with its gate at
 vdd, which a listing of every device current showed, from an ngspice run
 of that crossing's leakage deck with the worst pattern. This is
 a fifth of the specification's 2 uA limit, which itself is judged at ff,
-1.8 V, 70 C (0.976 uA), so the sense stage was left as it is. The read
+1.8 V, 70 C (0.976 uA in those runs, 0.179 uA in the sign-off run named
+in the README), so the sense stage was left as it is. The read
 margin at ff, 1.8 V is the smallest in the table because the read budget
 scales with the macro's own read path, which is fastest there, and it
 stays positive.

@@ -16,7 +16,9 @@ into an output latch. One clock times the macro. The read bitlines are
 precharged while the clock is high, and the selected wordline fires while
 it is low.
 
-Figures in this manual come from three kinds of run, and each says which:
+Figures in this manual come from three kinds of run, and each says which.
+Unless a figure names another run, it comes from the sign-off run that CI
+made on a clean clone at CI_COMMIT (named in the README's results):
 
 - extracted: ngspice on the macro whose 16 x 16 array is Magic's
   capacitance extraction of the drawn layout, inside schematic periphery;
@@ -163,22 +165,31 @@ of vdd/2 by the signal named.
      - 0.2 ns
      - ss, 1.2 V, 0 C and ff, 1.8 V, 70 C
      - extracted, input_hold
+   * - input window of the latches (setup before, hold after the edge)
+     - 0.125 ns setup, -0.076 ns hold at tt; 0.676 ns and -0.338 ns at
+       ss, 1.2 V, 70 C; WINDOW_SS0
+     - tt, and ss at 1.2 V
+     - model, block runs of the model bench
    * - read access, worst bit, 1 or 0
-     - 3.78 ns (limit 8 ns)
+     - 3.99 ns (limit 8 ns)
      - ss, 1.2 V, 70 C, worst of 10 mismatch samples
      - extracted, read_access
    * - read access at the cold end
-     - 4.70 ns
+     - 5.00 ns
      - ss, 1.2 V, 0 C, worst of 10 mismatch samples
      - extracted, read_access
    * - read access at the typical corner
-     - 1.18 ns for a 1, 0.91 ns for a 0
+     - 1.19 ns for a 1, 0.89 ns for a 0
      - tt, 1.8 V, 25 C
-     - extracted, model bench
+     - extracted, transistor run of the model bench
    * - output hold (dout still holds its old value)
-     - 0.69 ns at least
-     - ff, 1.8 V, 70 C, the fastest of the shmoo's points
-     - model, block runs
+     - 0.692 ns at least (row output_hold)
+     - ff, 1.8 V, 70 C, the fastest corner
+     - extracted, read_access
+   * - output hold, as the model takes it
+     - MODEL_HOLD_FF
+     - ff, 1.8 V, 70 C
+     - model, block runs of the shmoo's model bench
    * - shortest clock period
      - 12 ns at ss, 1.2 V; 4 ns at tt, 1.8 V
      - worst and typical point of the shmoo's grid
@@ -186,12 +197,19 @@ of vdd/2 by the signal named.
 
 The sign-off benches drive every input from 0.5 ns after the rising edge,
 so the setup that they show is half a clock period less the 0.2 ns edge
-and that 0.5 ns. A shorter setup was not characterised. The hold time is
-held by the project row input_hold, in which every input changes 0.2 ns
-after the falling edge and every word still writes and reads right.
+and that 0.5 ns. The hold time is held by the project row input_hold, in
+which every input changes 0.2 ns after the falling edge and every word
+still writes and reads right. The input window is measured on the
+transistors of the periphery by the model bench's block runs: an input
+that moves inside it may or may not be taken. The model leaves dout, or
+the stored words of a write, unknown when an input moves inside it. Its
+hold is negative at every corner run, so the latches close before the
+edge, and the setup is the figure to meet; the 0.2 ns of input_hold is
+what the benches show on the whole macro.
 
 dout holds its old value until the output hold time after the falling edge
-of a read cycle, may change between then and the read access time, and is
+of a read cycle (the first move of dout by a tenth of the supply, at ss
+and ff in the project row output_hold; 3.60 ns at ss, 1.2 V, 0 C), may change between then and the read access time, and is
 valid from the read access time until the next read. In a 1 read after a 1
 it can fall to 0 for a moment in that window, because the output latch
 opens before the read bitline has fallen. A user must sample dout only
@@ -251,8 +269,8 @@ memory.
      - fs, 0 C
    * - read margin
      - 0 ns
-     - 0.93 ns
-     - ss, 70 C
+     - 0.60 ns
+     - ss, 0 C
    * - 4-kbit yield
      - 99%
      - 100%
@@ -299,15 +317,17 @@ above the trip point against sixteen leaking cells.
      - Where
    * - read current of the 5-sigma read buffer over the keeper current
      - 10
-     - 27.0
-     - fs, 1.2 V, 70 C
+     - 26.2 (27.0 at fs, 71.5 at sf)
+     - ff, 1.8 V, 70 C
    * - read bitline above the trip point, clock stopped low
      - 0 mV
-     - 685 mV
-     - sf, 1.2 V, 70 C
+     - 485 mV (904 at ff, 685 at sf)
+     - fs, 1.2 V, 70 C
 
-During a read the stored nodes of the selected row move by at most 34.1 mV
-at ff, 1.8 V, 70 C and 31.5 mV at 0 C (extracted, disturb bench), against a
+Both rows are judged at ff, sf and fs, all at 70 C, the keeper bench's
+three corners, and the read bitline carries its extracted wire (12.72 fF).
+During a read the stored nodes of the selected row move by at most 32.0 mV
+at ff, 1.8 V, 70 C and 29.2 mV at 0 C (extracted, disturb bench), against a
 limit of 50 mV, because the read buffer is the only path from the read
 bitline to the cell.
 
@@ -322,13 +342,24 @@ Electrical figures
      - Limit
      - Value
      - Where
-   * - supply current, alternating writes and reads of all 16 words at 50 MHz
+   * - supply current at 50 MHz, alternating writes and reads, every write
+       flipping its whole word and every read toggling every dout bit
      - 0.5 mA
-     - 0.108 mA
+     - 0.143 mA
+     - tt, 1.8 V, 25 C
+   * - supply current at 50 MHz, rw50's address round (each write rewrites
+       the stored word, successive reads differ in 2 bits)
+     - none
+     - 0.113 mA
      - tt, 1.8 V, 25 C
    * - array leakage with its bitlines and column periphery, clock high, no access
      - 2 uA
-     - 0.976 uA
+     - 0.179 uA
+     - ff, 1.8 V, 70 C
+   * - whole macro in standby: clock stopped high, en low, after a write and
+       after a read
+     - 2 uA (project row)
+     - 0.701 uA
      - ff, 1.8 V, 70 C
    * - drawn array alone, every wordline low, every bitline at vdd
      - 2 uA
@@ -341,13 +372,35 @@ periphery on the bitlines (sixteen din latches, write drivers, precharge
 devices and sense stages), which leaks far more than the drawn array
 alone.
 
+.. list-table:: Standby current of the whole macro at every corner (extracted, standby bench)
+   :header-rows: 1
+
+   * - Corner
+     - ff
+     - fs
+     - tt
+     - sf
+     - ss
+   * - Current (uA)
+     - 0.701
+     - 0.108
+     - 0.0092
+     - 0.0028 or less
+     - 0.0024 or less
+
+The standby figure is the larger of the two idle cycles, after a write and
+after a read. At sf and ss it was still falling by about 0.1 nA a
+microsecond at the end of the idle cycle, so those two are upper bounds.
+
 Area
 ----
 
 The drawn core is the 16 x 16 array, written by a Magic Tcl script under
 the kit's ordinary logic rules. It passes the kit's KLayout DRC deck and
 Magic's full rules with no error and matches its schematic in LVS (2048
-devices), in ``signoff run signoff/weyline_array.toml``.
+devices), in ``signoff run signoff/weyline_array.toml``. Each half of the
+6T core is its own diffusion island, so both halves see the same
+diffusion ends in every cell.
 
 .. list-table::
    :header-rows: 1
@@ -355,13 +408,13 @@ devices), in ``signoff run signoff/weyline_array.toml``.
    * - Figure
      - Value
    * - bit cell
-     - 4.66 um x 3.535 um (16.5 um2)
+     - 4.84 um x 3.535 um (17.1 um2)
    * - array outline
-     - 76.06 um x 57.33 um
+     - 78.94 um x 57.33 um
    * - array area
-     - 4360.5 um2, 17.0 um2 a bit
+     - 4525.6 um2, 17.7 um2 a bit
    * - extracted wiring capacitance of the array
-     - 1585 fF
+     - 1589 fF
 
 The periphery (decoder, control, column circuits) is not drawn, so the
 macro's area is not given.
@@ -429,7 +482,7 @@ done rises 802 rising edges after the edge that takes start (16.04 us at
    * - Figure
      - Value
      - Run
-   * - verdicts wrong, good memory and three faulty memories
+   * - verdicts wrong, good memory and five faulty memories
      - 0
      - bist bench around the model at tt
    * - outputs unknown after reset
@@ -449,13 +502,20 @@ done rises 802 rising edges after the edge that takes start (16.04 us at
      - bist_flow
 
 The bench runs the sequencer around the model, first on a good memory and
-then on three bench-only faulty memories: bit 9 of word 15 stuck at 0,
+then on five bench-only faulty memories: bit 9 of word 15 stuck at 0,
 bit 11 of word 6 storing what is written to bit 3 (which only the 00ff
-background tells apart), and address 13 reaching word 5. Each must be
-flagged and the good memory must pass.
+background tells apart), address 13 reaching word 5, bit 13 of word 10
+unable to rise (a transition fault), and bit 15 of word 4 falling setting
+bit 15 of word 12 (a coupling between words, which only the final read
+after the down elements sees). Each must be flagged and the good memory
+must pass. The project's tests run the bench on two weaker sequencers, one
+with elements 3 and 4 ascending and one with the final read dropped, and
+expect it to fail both (tests/bist).
 
 The stock OpenROAD flow times the sequencer at the kit's slowest Liberty
-(ss_n40C_1v28) and fastest (ff_n40C_1v95). No Liberty of the kit reaches
+(ss_n40C_1v28) and fastest (ff_n40C_1v95), and the flow script reads the
+slacks from the flow's own final metrics and the violations from its
+route report. No Liberty of the kit reaches
 1.2 V, and no bench runs the sequencer's gates at 1.2 V, so the sequencer
 is not judged at 1.2 V. Its timing is shown only down to 1.28 V. The
 macro itself is judged at 1.2 V on transistors. The flow's constraints
@@ -470,23 +530,127 @@ simulation, with the macro's ports and vdd as a real input. Its parameters
 are those of one corner and supply, written into weyline_params.svh by the
 block simulations of ``python3 -m weyline_model characterise``. A DC run
 of the sense stage with its dout load gives the trip point, and one of the
-precharge cell gives the keeper current at that point. One transient of
-the periphery with the extracted array as its load, a read, an idle
-cycle and a write, gives each block's delay at its own nets, the read
+precharge cell gives the keeper current. One transient of the periphery
+with the extracted array as its load (a read of a far row of ones, an idle
+cycle and a write) gives each block's delay at its own nets, the read
 current of one cell with its bitline held at the trip point, and the read
-bitline's capacitance from two current sinks. A read of 1 takes
+bitline's capacitance from two current sinks; another gives the input
+latches' setup and hold window. A read of 1 takes
 
 .. code-block:: text
 
-   t_access1 = t_clk_wl + t_row + C_rbl (vdd - v_trip) / (i_read - i_keeper) + t_sense
+   t_access1 = t_clk_wl + t_row + t_rbl + t_sense
 
-(clock to wl_en, wl_en to the far row's read wordline, the read bitline's
-fall to the sense trip point against the keeper, and the sense inverter,
-output latch and dout buffer), and a read of 0 takes
-t_access0 = t_clk_rd + t_latch. dout is unknown between the output hold
-time and the access time, and a cycle too short for a read, a write or the
-precharge gives unknown data. The model stops on a missing parameter or
-on a vdd more than 1% from the supply that it was characterised at.
+   t_charge  = C_rbl (vdd - v_trip) / (i_read - i_keeper)
+   ramp      = 1.25 t_rwl_rise
+   t_rbl     = ramp / 2 + t_charge        if t_charge >= ramp / 2
+             = sqrt(2 ramp t_charge)      otherwise
+
+(clock to wl_en, wl_en to the far row's read wordline at half supply, the
+read bitline's fall from there to the sense trip point, and the sense
+inverter, output latch and dout buffer). The read current less the
+keeper's grows along the wordline's ramp, from half supply to 0.9 vdd in
+t_rwl_rise and on to the rail, and is whole after it, so a bitline that
+trips on the ramp does so sooner than the whole current would take it. A
+read of 0 takes t_access0 = t_clk_rd + t_latch. dout is unknown between
+the output hold time and the access time; a cycle too short for a read, a
+write or the precharge gives unknown data; and an input that moves inside
+the window from t_setup before the falling edge to t_hold after it leaves
+dout, or the words that a write may reach, unknown. The model stops on a
+missing parameter or on a vdd more than 1% from the supply that it was
+characterised at.
+
+The model bench runs the whole extracted macro under the read_access
+stimulus, with a write of ones added, and times every term of the model on
+it as the same interval between the same two crossings. The project row
+model_terms holds the largest term error at tt to 15%.
+
+.. list-table:: Terms of the model against the transistor run (model bench of the sign-off run)
+   :header-rows: 1
+   :widths: 26 14 14 10 14 14 10
+
+   * - Term
+     - tt model (ns)
+     - tt transistors (ns)
+     - error
+     - ss, 1.2 V, 70 C model (ns)
+     - transistors (ns)
+     - error
+   * - clock to wordline enable (t_clk_wl)
+     - 0.348
+     - 0.345
+     - 0.96%
+     - 0.925
+     - 0.916
+     - 1.02%
+   * - wordline (t_row)
+     - 0.377
+     - 0.378
+     - 0.29%
+     - 1.253
+     - 1.257
+     - 0.30%
+   * - wordline rise (t_rwl_rise)
+     - 0.103
+     - 0.107
+     - 3.87%
+     - 0.285
+     - 0.293
+     - 2.62%
+   * - bitline fall (t_rbl)
+     - 0.225
+     - 0.221
+     - 1.93%
+     - 0.627
+     - 0.681
+     - 7.88%
+   * - sense (t_sense)
+     - 0.249
+     - 0.251
+     - 0.83%
+     - 0.987
+     - 0.999
+     - 1.24%
+   * - clock to read enable (t_clk_rd)
+     - 0.499
+     - 0.495
+     - 0.83%
+     - 1.365
+     - 1.346
+     - 1.41%
+   * - output latch (t_latch)
+     - 0.390
+     - 0.396
+     - 1.60%
+     - 1.407
+     - 1.434
+     - 1.88%
+   * - output hold (t_out_hold)
+     - 0.811
+     - 0.812
+     - 0.17%
+     - 2.572
+     - 2.578
+     - 0.26%
+   * - write (t_write)
+     - 1.060
+     - 1.071
+     - 1.05%
+     - 3.253
+     - 3.274
+     - 0.65%
+   * - precharge (t_precharge)
+     - 1.589
+     - 1.595
+     - 0.41%
+     - 4.485
+     - 4.494
+     - 0.21%
+
+The term errors are fractions of intervals of 0.1 to 4.5 ns, and a halving
+of the transistor run's step moves the largest of them by about 0.7
+percentage points, although no term itself moves by more than 0.9% (see
+the design failures).
 
 .. list-table:: Model against transistors (model bench of the sign-off run)
    :header-rows: 1
@@ -498,14 +662,14 @@ on a vdd more than 1% from the supply that it was characterised at.
      - error
      - row
    * - tt, 1.8 V, 25 C
-     - 1.197 / 0.888 ns
-     - 1.182 / 0.909 ns
-     - 2.28%
+     - 1.198 / 0.889 ns
+     - 1.194 / 0.891 ns
+     - 0.35%
      - model_agreement, at most 15%
    * - ss, 1.2 V, 70 C
-     - 3.625 / 2.772 ns
-     - 3.654 / 2.788 ns
-     - 0.79%
+     - 3.792 / 2.772 ns
+     - 3.853 / 2.780 ns
+     - 1.57%
      - model_access, at most 8 ns
 
 Operating range

@@ -126,8 +126,9 @@ at the corner named, with ``--samples 0``. The macro runs hold the
 extracted array unless marked schematic. Where a stimulus was shortened
 afterwards (one idle cycle instead of two, and the rw50 round of reads
 before the checked one dropped), the row says which stimulus was run.
-read_access and end_of_write later lost their idle cycle too, and start
-from the operating point. With the same bounds that moved read_access at
+read_access and end_of_write later lost their idle cycle too, and started
+from the operating point (since the third review, from their stored cells
+with ``uic``). With the same bounds that moved read_access at
 ss, 1.2 V, 70 C from 3.666 to 3.654 ns, and the end_of_write gaps at ff
 from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
 ``--samples 0``).
@@ -220,6 +221,38 @@ from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
      - array_ua 0.005332
      - 0.1 ns
      - 0.005332
+   * - read_access (third review: redrawn array, every cell stored,
+       ``uic``; ngspice run of the CI deck of sample 2, the worst)
+     - ss, 1.2 V, 70 C
+     - 150 ps
+     - access_ns 3.99432
+     - 75 ps
+     - 3.9568
+   * - read_access (the same, for the output hold)
+     - ff
+     - 150 ps
+     - out_hold_ns 0.69182
+     - 75 ps
+     - 0.69006
+   * - disturb (the same)
+     - ff
+     - 200 ps
+     - node_shift_mv 31.969
+     - 100 ps
+     - 32.059
+   * - rw50 (the same, with its supply round)
+     - tt
+     - 2 ns
+     - bits_correct 256, supply_bits_correct 256, idd_ma 0.14332,
+       idd_address_ma 0.112942
+     - 1 ns
+     - 256, 256, 0.143387, 0.113053
+   * - standby (the same)
+     - ff
+     - 250 ns
+     - idd_ua 0.701017
+     - 125 ns
+     - 0.701126
    * - model, block deck (half bound by ``characterise --step-scale 0.5``)
      - tt
      - 25 ps
@@ -238,6 +271,14 @@ from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
      - read_margin_ns 0.9811
      - 10 ps
      - 0.9803, and 0.9802 at 5 ps
+   * - factorial, read deck (third review: row driver and sense input
+       driven through 500 ohm with their loads; ``signoff sim`` of a copy
+       of the tree with READ_STEP halved)
+     - ss, 1.2 V, 0 C
+     - 20 ps
+     - read_margin_ns 0.601709
+     - 10 ps
+     - 0.601682
 
 The end_of_write gaps are a quarter of a nanosecond, and with the default
 tolerances they still moved by 4 to 7% between bounds of 50 and 25 ps, so
@@ -520,7 +561,13 @@ starts with ``uic``: the cells from their stored values and the
 periphery from 0 V, which it leaves within the first clock-high phase,
 before any judged cycle. The standby bench had relied on the operating
 point to leave dout high before its read of zeros, so it now opens with a
-read of a row of ones, one 10 us cycle more.
+read of a row of ones, one 10 us cycle more. Against the run at 6bcb983,
+the sign-off run with ``uic`` at 9ebd58e moved no judged figure by more
+than 0.5%: read_access 4.0099 to 3.9943 ns, read_access_cold 5.0009 to
+5.0019 ns, output_hold 0.6885 to 0.6918 ns, read_disturb 32.042 to
+31.969 mV, supply_current 0.143319 to 0.14332 mA, the end_of_write gaps
+within 0.03 ps, and standby_current 0.700967 to 0.701017 uA; every bit
+count stayed whole.
 
 Supply current from a round that hardly switched
 ------------------------------------------------
@@ -606,13 +653,13 @@ their subthreshold current dominates; a channel 0.18 um long instead of
   at ff (row drivers 0.013, latches 0.029, control 0.597 uA); every row
   met.
 
-The row is met after the second attempt. In ``signoff sim`` runs before
-the bench started from ``uic`` the other corners gave 0.0091 (tt),
-0.0025 (ss), 0.0027 (sf) and 0.108 uA (fs); at ss and sf the current was
-still falling by about 0.1 nA a microsecond at the end of its idle cycle,
-so those two are upper bounds, which the bench's settle check allows
-below 0.1 nA of change. Halving the bound from 250 to 125 ns moved the ff
-figure from 0.701169 to 0.70119 uA.
+The row is met after the second attempt. In the sign-off run at 9ebd58e
+the bench gave 0.701 uA at ff, 0.108 at fs, 0.0092 at tt, 0.0028 at sf
+and 0.0024 uA at ss. At ss and sf the current still falls by about 0.1 nA
+a microsecond at the end of its idle cycle, so those two are upper
+bounds; the bench's settle check allows a change below 0.1 nA there.
+Halving the bound from 250 to 125 ns (an ngspice run of that run's ff
+deck) moved the ff figure from 0.701017 to 0.701126 uA.
 
 Model bench stopped by a slow read wordline
 -------------------------------------------
@@ -665,3 +712,25 @@ sn) typed 2.0 um long instead of 0.2 um: in a read of 0 after a 1 the
 latch node rises and dout falls several times more slowly. Its model
 reads in 8.74 ns at ss, 1.2 V, 70 C and its transistors in 9.00 ns, so
 model_access fails; the keeper slip stays on keeper_ratio.
+
+Cost of the third review's benches
+----------------------------------
+
+The third review added the standby bench (five 35 us runs), the supply
+round of rw50 (640 ns more), the output hold, a transistor run of the
+model bench at trtol=1 with a write added, a fault on the model row, and
+an ``.ic`` on every cell of every macro deck. The whole sign-off of the
+macro at 6bcb983 took 185.5 CPU minutes by the time of each run
+(checkerboard 33.9, read_access 37.9, end_of_write 25.9, factorial 19.1,
+rw50 10.2), over the budget of 150. That run shared the machine with
+other simulations, which slows every run; on a quiet machine the same
+benches would have taken less, but the ``.ic`` alone cost about 30 s a
+macro run (the section on cells left at their metastable point).
+
+Starting every macro deck with ``uic`` removed that cost, and the run at
+9ebd58e, on a quiet machine at six runs at a time, took 120.8 CPU minutes
+for the macro's configuration: checkerboard 24.2, read_access 21.0,
+factorial 13.4, end_of_write 12.3, rw50 7.4, address_alias 7.2, model 6.6,
+standby 4.1, sense_latch_input_long 4.0. The model bench's transistor run
+at tt fell from 208.7 to 125.7 s of CPU time. No row, corner or sample was
+dropped.

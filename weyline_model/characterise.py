@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import decks, parameters, spice, terms, window
-from .decks import dout_load, includes, level, nanoseconds, source
+from .decks import dout_load, includes, level, nanoseconds, opening, source
 from .netlists import PERIPHERY, wrap
 from .waves import MeasurementError, crossing, settled_mean, value_at
 
@@ -199,17 +199,7 @@ def block_deck(setup, trip, keeper, times, level_paths, array_nodes, ports):
     floor = 0.5 * trip
     vectors = [name if name.startswith("i(") else f"v({name})" for name in probes()]
 
-    lines = [
-        "weyline model: control, decoder and column with the extracted array",
-        includes(setup, *level_paths),
-        "",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vload vload 0 {vdd}",
-        "",
-        "* inputs through the bench's source resistance",
-        source("clk", clock),
-    ]
+    lines = opening("control, decoder and column with the extracted array", setup, level_paths, clock)
     lines += [source(name, steps) for name, steps in inputs.items()]
     lines += [
         "",

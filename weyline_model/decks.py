@@ -40,6 +40,21 @@ def source(name, steps, driven=True):
     return "\n".join(lines)
 
 
+def opening(title, setup, level_paths, clock):
+    """A block deck's first lines: title, includes, supplies and the clock source."""
+    return [
+        f"weyline model: {title}",
+        includes(setup, *level_paths),
+        "",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "vload vload 0 {vdd}",
+        "",
+        "* inputs through the bench's source resistance",
+        source("clk", clock),
+    ]
+
+
 def level(bit):
     return "{vdd}" if bit else "0"
 

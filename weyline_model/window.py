@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 from . import spice
-from .decks import dout_load, includes, source
+from .decks import dout_load, opening, source
 from .netlists import PERIPHERY, wrap
 from .waves import MeasurementError, crossing, span, value_at
 
@@ -67,17 +67,8 @@ def deck(setup, phase, level_paths, array_nodes, ports, step_scale=1.0):
     stop = falls[-1] + (LOW + 0.05) * phase
     step = phase / STEPS_PER_PHASE * step_scale
 
-    lines = [
-        "weyline model: input latches and their clock path, inputs moving about the falling edge",
-        includes(setup, *level_paths),
-        "",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vload vload 0 {vdd}",
-        "",
-        "* inputs through the bench's source resistance",
-        source("clk", clock),
-    ]
+    lines = opening("input latches and their clock path, inputs moving about the falling edge",
+                    setup, level_paths, clock)
     lines += [source(name, steps) for name, steps in inputs.items()]
     lines.append(source("en", [(0.0, "0")]))
     lines += [

@@ -53,62 +53,71 @@ because the output latch opens first.
 ## Array layout
 
 The 16 x 16 array is drawn by a Magic Tcl script (`layout/weyline_array.tcl`)
-under the kit's ordinary logic design rules. A cell is 4.66 um by 3.535 um
-(16.5 um2). Odd columns are mirrored sideways and odd rows upside down, so
-neighbours share their vss contacts, rails, taps and n-well, and every row
-has its own n-tap and p-tap row. The two halves of the 6T core are the same
-shape moved sideways. The bitlines run vertically in metal2 in the order
-vss, wbl, wblb, rbl, vss, so a vss line lies between any two read
-bitlines, and the wordlines and rails run horizontally in metal1.
+under the kit's ordinary logic design rules. A cell is 4.84 um by 3.535 um
+(17.1 um2). Odd columns are mirrored sideways and odd rows upside down, so
+neighbours share their rails, taps and n-well, and every row has its own
+n-tap and p-tap row. Each half of the 6T core is its own diffusion island,
+the same shape moved sideways, ending 0.265 um past its outer gates in
+every cell, at the array's edges too, so both halves see the same
+diffusion ends (`tests/layout/test_layout_halves.py` checks the extracted
+areas and perimeters of an interior and an edge cell); only the read stack
+shares its vss contact with the next column. The bitlines run vertically in
+metal2 in the order vss, wbl, wblb, rbl, vss, so a vss line lies between
+any two read bitlines, and the wordlines and rails run horizontally in
+metal1, the read wordline below the write wordline, away from the stored
+nodes' upper contacts.
 
 | Figure | Value |
 |---|---|
-| array outline | 76.06 um x 57.33 um |
-| array area (weyline_array.area_um2) | 4360.5 um2 |
-| area per bit | 17.0 um2 |
-| extracted wiring capacitance (weyline_array.wiring_fF) | 1585 fF |
-| wire capacitance of one WWL, RWL and RBL, from `signoff extract` | 28.8 fF, 20.3 fF, 12.3 fF |
+| array outline | 78.94 um x 57.33 um |
+| array area (weyline_array.area_um2) | 4525.6 um2 |
+| area per bit | 17.7 um2 |
+| extracted wiring capacitance (weyline_array.wiring_fF) | 1589 fF |
+| wire capacitance of one WWL, RWL and RBL, from `signoff extract` | 23.9 fF, 25.9 fF, 12.7 fF |
 
 ![The drawn array](doc/weyline_array.png)
 
 The array passes the kit's KLayout DRC deck and Magic's full rules with no
-error, and matches its schematic in LVS (2048 devices), in `signoff run
-signoff/weyline_array.toml`. Its own row, array_leakage (every wordline
-low, every bitline at vdd, ones and zeros stored), is 0.0030, 0.0019 and
-0.0053 uA at tt, ss and ff, against a limit of 2 uA, from the extracted
-array in that run. The pictures in doc/ are drawn from the built GDS by
-`layout/picture.py` (`make layout-png`).
+error, and matches its schematic in LVS (2048 devices and 82 ports), in
+`signoff run signoff/weyline_array.toml`. Its own row, array_leakage (every
+wordline low, every bitline at vdd, ones and zeros stored), is 0.0030,
+0.0019 and 0.0053 uA at tt, ss and ff, against a limit of 2 uA, from the
+extracted array in that run. The pictures in doc/ are drawn from the built
+GDS by `layout/picture.py` (`make layout-png`).
 
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on a clean clone at f934f48. That run took 125.1 CPU minutes of runs for both configurations (126.3 of user and system time, 30 minutes on 8 cores), against a budget of 150. Three earlier runs of benches that cost more took 135.8, 150.2 and 154.4, on a machine that ran the same benches up to 13% slower from one run to the next; at the speed of the slowest of them this run would take about 137 (doc/failures.rst). Each
+signoff/weyline.toml`, as CI ran it on a clean clone at CI_COMMIT, which
+took CI_MINUTES CPU minutes of runs for both configurations against a
+budget of 150 (the cost of earlier runs is in doc/failures.rst). Each
 macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
-input_hold, write_after_idle), the leakage bench and the transistor run of
-the model bench simulate the extracted array (Magic, capacitance only)
-inside schematic periphery with estimated wire loads on its control lines.
-The keeper and the factorial sampler are cell-level benches of the
-schematic. The model bench takes the model's parameters from block
-simulations with the extracted array as their load, and runs the model in
-Icarus. signoff labels every row of this configuration "met on the
-schematic", because the configuration is of kind models, but its
-`netlists/weyline_array.spice` is the extraction. Corners are tt (1.8 V,
-25 C), ss (1.2 V, 0 C), ff (1.8 V, 70 C), sf (1.2 V, 0 C) and fs (1.2 V,
-70 C); a row's own supply or temperature overrides them where shown.
+input_hold, write_after_idle, standby), the leakage bench and the
+transistor run of the model bench simulate the extracted array (Magic,
+capacitance only) inside schematic periphery with estimated wire loads on
+its control lines, and start every cell from a stored value. The keeper
+and the factorial sampler are cell-level benches of the schematic. The
+model bench takes the model's parameters from block simulations with the
+extracted array as their load, and runs the model in Icarus. signoff
+labels every row of this configuration "met on the schematic", because the
+configuration is of kind models, but its `netlists/weyline_array.spice` is
+the extraction. Corners are tt (1.8 V, 25 C), ss (1.2 V, 0 C), ff (1.8 V,
+70 C), sf (1.2 V, 0 C) and fs (1.2 V, 70 C); a row's own supply or
+temperature overrides them where shown.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
 | function_tt: bits right, writes and reads of all 16 words at 50 MHz | at least 256 | 256 | tt | rw50 | extracted array |
 | checkerboard: bits right, checkerboard and inverse at 25 MHz | at least 512 | 512 | every corner | checkerboard | extracted array |
-| read_access | at most 8 ns | 3.78 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | extracted array |
-| read_disturb: stored-node move during a read | at most 50 mV | 34.1 mV | ff | disturb | extracted array |
+| read_access | at most 8 ns | 3.99 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | extracted array |
+| read_disturb: stored-node move during a read | at most 50 mV | 32.0 mV | ff | disturb | extracted array |
 | hold_margin at 5 sigma | at least 200 mV | 337.9 mV | sf, 1.2 V, 0 C | factorial | schematic |
 | write_margin at 5 sigma | at least 100 mV | 310.2 mV | fs, 1.2 V, 0 C | factorial | schematic |
-| leakage: array and bitline periphery | at most 2 uA | 0.976 uA | ff | leakage | extracted array |
-| supply_current at 50 MHz | at most 0.5 mA | 0.108 mA | tt | rw50 | extracted array |
+| leakage: array and bitline periphery | at most 2 uA | 0.179 uA | ff | leakage | extracted array |
+| supply_current at 50 MHz, every write flipping its word and every read toggling every dout | at most 0.5 mA | 0.143 mA | tt | rw50 | extracted array |
 | vmin (stretch): supply for 99% yield of 4 kbit | at most 1.0 V | 0.8 V, a bound | tt | vmin | schematic |
-| model_agreement: model read access against the transistors, worse of 1 and 0 | at most 15% | 2.28% | tt | model | model against extracted array |
-| bist_bench: wrong verdicts of the self-test on a good and three faulty memories | at most 0 | 0 | tt | bist | model |
+| model_agreement: model read access against the transistors, worse of 1 and 0 | at most 15% | 0.35% | tt | model | model against extracted array |
+| bist_bench: wrong verdicts of the self-test on a good and five faulty memories | at most 0 | 0 | tt | bist | model |
 | bist_reset: unknown outputs after reset | at most 0 | 0 | | bist_reset | Icarus, RTL |
 | bist_setup_slack at 50 MHz, 5% derate | at least 0 ns | 0.586 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
 | bist_hold_slack, 5% derate | at least 0 ns | 0.113 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
@@ -118,19 +127,23 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.266 ns | ff | end_of_write |
-| end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.282 ns | ff | end_of_write |
-| end_of_write_precharge_mismatch | at least 0 ns | 0.239 ns | ff, worst of 10 samples | end_of_write |
-| end_of_write_latch_mismatch | at least 0 ns | 0.255 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.280 ns | ff | end_of_write |
+| end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.295 ns | ff | end_of_write |
+| end_of_write_precharge_mismatch | at least 0 ns | 0.252 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_latch_mismatch | at least 0 ns | 0.268 ns | ff, worst of 10 samples | end_of_write |
 | write_after_idle: every row right after the far row is written from both write bitlines high | at least 256 | 256 | ff and fs | write_after_idle |
-| read_access_cold | at most 8 ns | 4.70 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
-| read_disturb_cold | at most 50 mV | 31.5 mV | ff, 1.8 V, 0 C | disturb |
+| read_access_cold | at most 8 ns | 5.00 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
+| output_hold: dout holding its old value after the falling edge of a read | at least 0 ns | 0.692 ns | ff (ss and ff judged) | read_access |
+| read_disturb_cold | at most 50 mV | 29.2 mV | ff, 1.8 V, 0 C | disturb |
 | input_hold: bits right with inputs changing 0.2 ns after the falling edge | at least 80 | 80 | ss and ff | input_hold |
-| keeper_ratio: worst 5-sigma read current over keeper current | at least 10 | 27.0 | fs | keeper |
-| keeper_hold: RBL above the trip point, clock stopped, selected cell storing 0 | at least 0 mV | 685 mV | sf, 70 C | keeper |
-| read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 0.93 ns | ss, 1.2 V, 70 C | factorial |
+| supply_round: bits right in the round of supply_current | at least 256 | 256 | tt | rw50 |
+| keeper_ratio: worst 5-sigma read current over keeper current | at least 10 | 26.2 | ff, 70 C (ff, sf and fs judged) | keeper |
+| keeper_hold: RBL above the trip point, clock stopped, selected cell storing 0 | at least 0 mV | 485 mV | fs, 70 C (ff, sf and fs judged) | keeper |
+| read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 0.60 ns | ss, 1.2 V, 0 C | factorial |
 | cell_yield: 4-kbit yield by the Poisson formula | at least 99% | 100% | every corner | factorial |
-| model_access: the model's own read access | at most 8 ns | 3.63 ns | ss, 1.2 V, 70 C | model |
+| model_access: the model's own read access | at most 8 ns | 3.79 ns | ss, 1.2 V, 70 C | model |
+| model_terms: largest error of one term of the model against the same interval on transistors | at most 15% | 3.87% | tt | model |
+| standby_current: whole macro, clock stopped high, en low | at most 2 uA | 0.701 uA | ff (every corner judged) | standby |
 
 The zero-margin radii of the cell lie between 25 and 55 sigma, far
 beyond the range over which the kit's mismatch model was fitted, so the
@@ -141,20 +154,26 @@ swept, which is therefore given as a bound. The leakage figure includes the
 sixteen din latches and write drivers of the column periphery, and is the
 worst of three stored patterns (fifteen rows of 0 against write bitlines
 left at 1 leak most). The read access is slower cold, which the project
-row read_access_cold holds to the same limit.
+row read_access_cold holds to the same limit. rw50 checks its addresses in
+a round of its own, in which it draws 0.113 mA at tt; the supply current
+comes from its second round, where every write flips its word and every
+read toggles every dout bit. The standby current is 0.701 uA at ff, 0.108
+at fs, 0.0092 at tt, 0.0028 at sf and 0.0024 uA at ss (the last two upper
+bounds, still falling by about 0.1 nA a microsecond).
 
-Four planted faults are each caught in these runs: `address_alias`
-(addr2 fed to the decoder's addr3 input) fails function_tt,
-`keeper_limiter_short` (the keeper limiter 0.15 um long instead of 1.5 um)
-takes keeper_ratio from 27.0 to 8.36, `array_cross_coupled_break` (one
-cell's q strap cut in the layout script) fails LVS in the array's own
-configuration, and `march_counter_short` (the sequencer's address counter
-ending at word 14) fails bist_bench. The keeper slip also moves the
-model's keeper current about threefold, but its read access by only 0.4 to
-1.1%, so no model row fails under it. That second fault entry is missing
-and stands in `signoff/pending`. Design failures met on the way, and the
-step-halving runs behind every transient bench, are in doc/failures.rst,
-and doc/crossings.rst records each block's bench at the crossings of
+Five planted faults are each caught in these runs: `address_alias`
+(addr2 fed to the decoder's addr3 input) fails function_tt with 48 bits
+right, `keeper_limiter_short` (the keeper limiter 0.15 um long instead of
+1.5 um) takes keeper_ratio at fs from 27.0 to 8.36,
+`sense_latch_input_long` (the output latch's input pull-up in the sense
+stage 2.0 um long instead of 0.2 um) carries model_access at ss, 1.2 V,
+70 C from 3.79 to 8.74 ns, `array_cross_coupled_break` (one cell's q strap
+cut in the layout script) fails LVS in the array's own configuration, and
+`march_counter_short` (the sequencer's address counter ending at word 14)
+fails bist_bench. Design failures met on the way, and the step-halving
+runs behind every transient bench, are in doc/failures.rst,
+doc/design_review.rst keeps every finding of the design reviews with its
+run, and doc/crossings.rst records each block's bench at the crossings of
 supply, temperature and process that the locked corners leave out.
 
 The datasheet, doc/datasheet.rst, gives the ports, timing, self-test and
@@ -166,15 +185,22 @@ and fail.
 
 ## Building and testing
 
+```
+make
+make test
+```
+
 `make` netlists the schematics, rewrites the generated netlists and
-stimuli, and runs the main job, the typical-corner `rw50` bench, printing
-its figures. `make layout` draws the array into `build/layout/`. `make
+stimuli, draws the array into `build/layout/` (`make layout`), and runs
+the main job, the typical-corner `rw50` bench, printing its figures. `make
 test` is the test command: it runs the project's own tests (the sampler,
 the model bench, the self-test runners, the flow script's parsing and the
 plots) and the whole sign-off of both configurations, `signoff run
 signoff/weyline_array.toml` and `signoff run signoff/weyline.toml`. CI
 prints the time of every run and their total in CPU minutes. `make plots`
-and `make shmoo` are longer records, outside CI.
+and `make shmoo` are longer records, outside CI. In a fresh clone with an
+empty HOME on an 8-core machine, `make` took WALL_MAKE and `make test`
+WALL_TEST of wall time (RUN_NOTE).
 
 The project needs these tools on the machine: xschem, ngspice, Magic,
 netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`
