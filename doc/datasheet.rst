@@ -18,7 +18,7 @@ it is low.
 
 Figures in this manual come from three kinds of run, and each says which.
 Unless a figure names another run, it comes from the sign-off run that CI
-made on a clean clone at CI_COMMIT (named in the README's results):
+made on a clean clone at 2764517 (named in the README's results):
 
 - extracted: ngspice on the macro whose 16 x 16 array is Magic's
   capacitance extraction of the drawn layout, inside schematic periphery;
@@ -167,7 +167,8 @@ of vdd/2 by the signal named.
      - extracted, input_hold
    * - input window of the latches (setup before, hold after the edge)
      - 0.125 ns setup, -0.076 ns hold at tt; 0.676 ns and -0.338 ns at
-       ss, 1.2 V, 70 C; WINDOW_SS0
+       ss, 1.2 V, 70 C (sign-off run); 1.013 ns and -0.507 ns at ss,
+       1.2 V, 0 C (the shmoo's model bench run)
      - tt, and ss at 1.2 V
      - model, block runs of the model bench
    * - read access, worst bit, 1 or 0
@@ -187,7 +188,7 @@ of vdd/2 by the signal named.
      - ff, 1.8 V, 70 C, the fastest corner
      - extracted, read_access
    * - output hold, as the model takes it
-     - MODEL_HOLD_FF
+     - 0.691 ns (its transistor run 0.691 ns)
      - ff, 1.8 V, 70 C
      - model, block runs of the shmoo's model bench
    * - shortest clock period

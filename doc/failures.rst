@@ -733,4 +733,8 @@ for the macro's configuration: checkerboard 24.2, read_access 21.0,
 factorial 13.4, end_of_write 12.3, rw50 7.4, address_alias 7.2, model 6.6,
 standby 4.1, sense_latch_input_long 4.0. The model bench's transistor run
 at tt fell from 208.7 to 125.7 s of CPU time. No row, corner or sample was
-dropped.
+dropped. CI on a clean clone at 2764517, run while one model bench ran
+beside it, took 129.8 CPU minutes for both configurations (128.5 for the
+macro: checkerboard 27.6, read_access 22.9, factorial 13.2, end_of_write
+12.0, rw50 8.3, address_alias 8.0), with the same figures as the run at
+9ebd58e.
