@@ -4,8 +4,8 @@
 * Every macro deck runs its transient with uic: each cell's q and qb start
 * from the stimulus's .ic, the periphery from 0 V, which it leaves within
 * the first clock-high phase, before any judged cycle. An operating point
-* held at 512 .ic nodes costs ngspice about 30 s a run, as long as the
-* rest of an end_of_write run, and its figures agree to 0.1 ps.
+* held at the cells' .ic nodes cost ngspice about 30 s a run, as long as
+* the rest of an end_of_write run, whose gaps agree within 0.1 ps.
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -126,9 +126,12 @@ proc stored {name words} {
     close $channel
 }
 
-# sixteen distinct words of equal weight; word(i + 8) is the inverse of word(i)
+# sixteen distinct words of equal weight; word(i + 8) is the inverse of word(i),
+# and distinct lists them in order
+set distinct {}
 for {set i 0} {$i < 16} {incr i} {
     set word($i) [rotate 0x00ff $i]
+    lappend distinct $word($i)
 }
 
 proc all_rows {pattern} {
@@ -164,11 +167,7 @@ foreach row $supply_rows read_row $supply_reads {
     lappend cycles [write $row $content($row)] [read $read_row $content($read_row)]
 }
 stimulus rw50 20e-9 10.5e-9 $cycles
-set rows {}
-for {set i 0} {$i < 16} {incr i} {
-    lappend rows $word($i)
-}
-stored rw50 [all_rows $rows]
+stored rw50 [all_rows $distinct]
 
 # checkerboard: every row starts inverted, so that each write flips its
 # cells; write the board, read each word right after a write of another,
@@ -232,12 +231,7 @@ for {set i 0} {$i < 15} {incr i} {
 }
 lappend cycles [read 15 [invert $word(15)]]
 stimulus write_after_idle 20e-9 10.5e-9 $cycles
-
-set rows {}
-for {set i 0} {$i < 16} {incr i} {
-    lappend rows $word($i)
-}
-stored write_after_idle [all_rows $rows]
+stored write_after_idle [all_rows $distinct]
 set levels {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     foreach line {wbl wblb} {
@@ -257,8 +251,4 @@ set standby_period 10e-6
 set standby_idle [idle 1 15 0xffff]
 stimulus standby $standby_period [expr {$standby_period / 2 + 0.5e-9}] \
     [list [read 14 0xffff] [write 15 0] $standby_idle [read 15 0] $standby_idle]
-set standby_words {}
-for {set row 0} {$row < 16} {incr row} {
-    lappend standby_words [list $row 0xffff]
-}
-stored standby $standby_words
+stored standby [all_rows [lrepeat 16 0xffff]]

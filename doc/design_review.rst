@@ -438,8 +438,9 @@ run.
      - serious
      - The README says which pending keys hold back the verdict (those
        with a colon) and which do not, and that CI prints the pending
-       list beside both verdicts. The missing fault is built (item 34),
-       and ``signoff/pending`` is empty.
+       list beside both verdicts. The missing fault is built (item 34).
+       ``signoff/pending`` now holds only the locked row of the drawn
+       macro's configuration, which is not built yet.
      - ``.ci/run``, which prints the list and both verdicts.
    * - 34
      - No model row caught a circuit slip.

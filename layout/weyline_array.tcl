@@ -14,6 +14,24 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a wordline's poly contact, its li pad and the mcon up to the metal1 wordline
+proc wordline_contact {x y1 y2} {
+    rect li [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+    rect pc [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# a bitline's diffusion contact at x, up through li and metal1 to its metal2
+# line at line_x, which runs the height h of the cell
+proc bitline_contact {x line_x h} {
+    rect li [expr {$x - 0.085}] 1.215 [expr {$x + 0.085}] 1.565
+    rect ndc [expr {$x - 0.085}] 1.305 [expr {$x + 0.085}] 1.475
+    rect mcon [expr {$x - 0.085}] 1.305 [expr {$x + 0.085}] 1.475
+    rect m1 [expr {min($x, $line_x) - 0.13}] 1.22 [expr {max($x, $line_x) + 0.13}] 1.56
+    rect m2 [expr {$line_x - 0.13}] 0 [expr {$line_x + 0.13}] $h
+    rect via1 [expr {$line_x - 0.13}] 1.26 [expr {$line_x + 0.13}] 1.52
+}
+
 proc draw_bitcell {} {
     global width height half_q half_qb read_x read_bitline
     set w $width
@@ -69,18 +87,9 @@ proc draw_bitcell {} {
         rect ndc [expr {$node - 0.085}] 1.17 [expr {$node + 0.085}] 1.34
         rect pdc [expr {$pnode - 0.085}] 2.825 [expr {$pnode + 0.085}] 2.995
 
-        # write wordline contact
-        rect li [expr {$wordline - 0.17}] 0.75 [expr {$wordline + 0.17}] 0.92
-        rect pc [expr {$wordline - 0.085}] 0.75 [expr {$wordline + 0.085}] 0.92
-        rect mcon [expr {$wordline - 0.085}] 0.75 [expr {$wordline + 0.085}] 0.92
-
-        # write bitline contact
-        rect li [expr {$bitline - 0.085}] 1.215 [expr {$bitline + 0.085}] 1.565
-        rect m1 [expr {$bitline - 0.13}] 1.22 [expr {$bitline + 0.13}] 1.56
-        rect ndc [expr {$bitline - 0.085}] 1.305 [expr {$bitline + 0.085}] 1.475
-        rect mcon [expr {$bitline - 0.085}] 1.305 [expr {$bitline + 0.085}] 1.475
-        rect m2 [expr {$bitline - 0.13}] 0 [expr {$bitline + 0.13}] $h
-        rect via1 [expr {$bitline - 0.13}] 1.26 [expr {$bitline + 0.13}] 1.52
+        # write wordline and write bitline contacts
+        wordline_contact $wordline 0.75 0.92
+        bitline_contact $bitline $bitline $h
     }
 
     # read select M8 and read buffer M7, 0.25 apart because Magic asks that of diffusion past any gate
@@ -92,19 +101,10 @@ proc draw_bitcell {} {
     rect li [expr {$w - 0.085}] -0.085 [expr {$w + 0.085}] 1.42
     rect ndc [expr {$w - 0.085}] 1.17 [expr {$w + 0.085}] 1.34
 
-    # read wordline contact
-    set x [expr {$select_left + 0.15}]
-    rect li [expr {$x - 0.17}] 0.38 [expr {$x + 0.17}] 0.55
-    rect pc [expr {$x - 0.085}] 0.38 [expr {$x + 0.085}] 0.55
-    rect mcon [expr {$x - 0.085}] 0.38 [expr {$x + 0.085}] 0.55
-
-    # read bitline contact, with a metal1 jog that keeps rbl away from wblb
-    rect li [expr {$read_x - 0.085}] 1.215 [expr {$read_x + 0.085}] 1.565
-    rect ndc [expr {$read_x - 0.085}] 1.305 [expr {$read_x + 0.085}] 1.475
-    rect mcon [expr {$read_x - 0.085}] 1.305 [expr {$read_x + 0.085}] 1.475
-    rect m1 [expr {$read_x - 0.13}] 1.22 [expr {$read_bitline + 0.13}] 1.56
-    rect m2 [expr {$read_bitline - 0.13}] 0 [expr {$read_bitline + 0.13}] $h
-    rect via1 [expr {$read_bitline - 0.13}] 1.26 [expr {$read_bitline + 0.13}] 1.52
+    # read wordline contact, and the read bitline contact with a metal1 jog that
+    # keeps rbl away from wblb
+    wordline_contact [expr {$select_left + 0.15}] 0.38 0.55
+    bitline_contact $read_x $read_bitline $h
 
     # gate q: from node q in li, on to M7 in poly under node qb
     set pnode_q [expr {$half_q + 0.78}]

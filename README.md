@@ -216,7 +216,10 @@ the verdict at `SIGNOFF OPEN` while it stands. A key with no colon is the
 project's own note of a part not built; signoff prints it but it holds back
 no verdict, so `SIGNOFF PASS` can stand beside it. CI prints the pending
 list beside both verdicts, and the verdict covers only the rows and checks
-that signoff judges.
+that signoff judges. The one row listed now, `weyline_macro:spec:read_access`,
+is the locked row of the drawn macro's own configuration, which is not
+built yet (the periphery is not drawn), so neither configuration that CI
+runs judges it.
 
 ## Layout of the repository
 
