@@ -737,4 +737,6 @@ dropped. CI on a clean clone at 2764517, run while one model bench ran
 beside it, took 129.8 CPU minutes for both configurations (128.5 for the
 macro: checkerboard 27.6, read_access 22.9, factorial 13.2, end_of_write
 12.0, rw50 8.3, address_alias 8.0), with the same figures as the run at
-9ebd58e.
+9ebd58e. The last CI run, on a clean clone at b7c1e8c with only its own
+runs on the machine, took 132.4 (131.1 for the macro) with the same
+figures again.

@@ -88,8 +88,8 @@ GDS by `layout/picture.py` (`make layout-png`).
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on a clean clone at 2764517, which
-took 129.8 CPU minutes of runs for both configurations against a
+signoff/weyline.toml`, as CI ran it on a clean clone at b7c1e8c, which
+took 132.4 CPU minutes of runs for both configurations against a
 budget of 150 (the cost of earlier runs is in doc/failures.rst). Each
 macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
 input_hold, write_after_idle, standby), the leakage bench and the
@@ -198,10 +198,11 @@ the model bench, the self-test runners, the flow script's parsing and the
 plots) and the whole sign-off of both configurations, `signoff run
 signoff/weyline_array.toml` and `signoff run signoff/weyline.toml`. CI
 prints the time of every run and their total in CPU minutes. `make plots`
-and `make shmoo` are longer records, outside CI. In a fresh clone of 2764517 with
-an empty HOME on an 8-core machine, `make` took 7 min 16 s of wall time,
-and then `.ci/run`, which calls `make test`, took 30 min 7 s, with SIGNOFF
-PASS for both configurations.
+and `make shmoo` are longer records, outside CI. In a fresh clone of b7c1e8c with
+an empty HOME on an 8-core machine, `make` took 7 min 27 s of wall time,
+and then `.ci/run`, which calls `make test`, took 29 min 50 s (132.1
+minutes of user and system time), with SIGNOFF PASS for both
+configurations.
 
 The project needs these tools on the machine: xschem, ngspice, Magic,
 netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`
