@@ -45,34 +45,38 @@ proc wire {name near far length_um} {
         "c${name}_3 $far vss ${c}f"] \n]
 }
 
-# array
-set ports [concat [bus rwl $words] [bus wwl $words] [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] vdd vss]
+# array; the write wordline of each row is split at the byte boundary
+set ports [concat [bus rwl $words] [bus wwl_lo $words] [bus wwl_hi $words] [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] vdd vss]
 set body "[card [concat .subckt weyline_array $ports]]\n"
 for {set row 0} {$row < $words} {incr row} {
     for {set column 0} {$column < $bits} {incr column} {
-        append body "xr${row}c${column} wwl$row rwl$row wbl$column wblb$column rbl$column vdd vss weyline_bitcell\n"
+        set byte [expr {$column < 8 ? "lo" : "hi"}]
+        append body "xr${row}c${column} wwl_$byte$row rwl$row wbl$column wblb$column rbl$column vdd vss weyline_bitcell\n"
     }
 }
 append body ".ends weyline_array\n"
 write_file $out/weyline_array.sp $body
 
 # column periphery
-set ports [concat [bus din $bits] le_n wd_en rd_en pc_n [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] [bus dout $bits] vdd vss]
+set ports [concat [bus din $bits] le_n wd_en_lo wd_en_hi rd_en pc_n [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] [bus dout $bits] vdd vss]
 set body "[card [concat .subckt weyline_column $ports]]\n"
 for {set column 0} {$column < $bits} {incr column} {
+    set byte [expr {$column < 8 ? "lo" : "hi"}]
     append body "\n"
     append body "xlatch$column din$column le_n d$column d_n$column vdd vss weyline_latch\n"
-    append body "xdriver$column wbl$column wblb$column d$column d_n$column wd_en vdd vss weyline_write_driver\n"
+    append body "xdriver$column wbl$column wblb$column d$column d_n$column wd_en_$byte vdd vss weyline_write_driver\n"
     append body "xprecharge$column rbl$column pc_n sn$column vdd vss weyline_precharge\n"
     append body "xsense$column rbl$column rd_en dout$column sn$column vdd vss weyline_sense\n"
 }
 append body ".ends weyline_column\n"
 write_file $out/weyline_column.sp $body
 
-# estimated wires of the periphery controls
+# estimated wires of the periphery controls; each byte's write enable is
+# taken the whole width of the array
+set control_lines {pc_n rd_en wd_en_lo wd_en_hi le_n}
 set ports {}
 set lines {}
-foreach line {pc_n rd_en wd_en le_n} {
+foreach line $control_lines {
     lappend ports ${line}_drive ${line}_column
     lappend lines [wire $line ${line}_drive ${line}_column $array_width_um]
 }
@@ -81,18 +85,20 @@ append body "[join $lines \n]\n.ends weyline_wires\n"
 write_file $out/weyline_wires.sp $body
 
 # macro
-set ports [concat clk en we [bus addr 4] [bus din $bits] [bus dout $bits] vdd vss]
+set ports [concat clk en we wmask0 wmask1 [bus addr 4] [bus din $bits] [bus dout $bits] vdd vss]
 set body "[card [concat .subckt weyline $ports]]\n\n"
-append body "[card [concat xcontrol clk en_l we_l rep le_n_drive pc_n_drive wl_en rd_en_drive wd_en_drive vdd vss weyline_control]]\n"
-append body "[card [concat xdecoder [bus addr 4] en we le_n_drive wl_en rd_en_drive wd_en_drive en_l we_l \
-    [bus rwl $words] [bus wwl $words] rep vdd vss weyline_decoder]]\n"
-append body "[card [concat xcolumn [bus din $bits] le_n_column wd_en_column rd_en_column pc_n_column \
+append body "[card [concat xcontrol clk en_l en_l_n we_l wm0_n wm1_n rep le_n_drive pc_n_drive wl_en rd_en_drive \
+    wd_en_lo_drive wd_en_hi_drive vdd vss weyline_control]]\n"
+append body "[card [concat xdecoder [bus addr 4] en we wmask0 wmask1 le_n_drive wl_en rd_en_drive \
+    wd_en_lo_drive wd_en_hi_drive en_l en_l_n we_l wm0_n wm1_n \
+    [bus rwl $words] [bus wwl_lo $words] [bus wwl_hi $words] rep vdd vss weyline_decoder]]\n"
+append body "[card [concat xcolumn [bus din $bits] le_n_column wd_en_lo_column wd_en_hi_column rd_en_column pc_n_column \
     [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] [bus dout $bits] vdd vss weyline_column]]\n"
 set wire_nets {}
-foreach line {pc_n rd_en wd_en le_n} {
+foreach line $control_lines {
     lappend wire_nets ${line}_drive ${line}_column
 }
 append body "[card [concat xwires $wire_nets vss weyline_wires]]\n"
-append body "[card [concat xarray [bus rwl $words] [bus wwl $words] [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] vdd vss weyline_array]]\n"
+append body "[card [concat xarray [bus rwl $words] [bus wwl_lo $words] [bus wwl_hi $words] [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] vdd vss weyline_array]]\n"
 append body ".ends weyline\n"
 write_file $out/weyline.sp $body
