@@ -9,6 +9,12 @@ set half_qb 1.985
 set read_x 3.71   ;# read bitline contact, at the left end of the read stack
 set read_bitline 4.015
 
+# the write wordline stops half a metal1 space short of the cell's left edge. The array
+# bridges every boundary where two left edges meet except the byte boundary
+set wordline_end 0.07
+set byte_columns 8
+set drop_x 0.73   ;# wwl_hi's via stack, in the middle of the metal2 gap between vss and wbl
+
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -33,7 +39,7 @@ proc bitline_contact {x line_x h} {
 }
 
 proc draw_bitcell {} {
-    global width height half_q half_qb read_x read_bitline
+    global width height half_q half_qb read_x read_bitline wordline_end
     set w $width
     set h $height
 
@@ -125,7 +131,7 @@ proc draw_bitcell {} {
 
     # wordlines, the read wordline below the write wordline, which screens the storage nodes from it
     rect m1 0 0.35 $w 0.58
-    rect m1 0 0.72 $w 0.95
+    rect m1 $wordline_end 0.72 $w 0.95
 
     # vss between the read bitlines of neighbouring columns
     foreach x [list 0 $w] {
@@ -137,6 +143,27 @@ proc draw_bitcell {} {
 proc label_at {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
+}
+
+# a cell's span in y placed in a row, turned over in odd rows
+proc row_span {row low high} {
+    global height
+    if {$row % 2} {
+        set base [expr {($row + 1) * $height}]
+        return [list [expr {$base - $high}] [expr {$base - $low}]]
+    }
+    set base [expr {$row * $height}]
+    return [list [expr {$base + $low}] [expr {$base + $high}]]
+}
+
+# via1 and via2 stacked, with metal1 and metal2 long in x for both vias' one-sided enclosure.
+# metal3 is widened to 0.33 around via2, which a 0.3 line does not enclose
+proc via_stack {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.23}] [expr {$y - 0.14}] [expr {$x + 0.23}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 load weyline_bitcell
@@ -178,15 +205,31 @@ for {set row 1} {$row < $rows} {incr row 2} {
 label_at vdd m2 -1.0 [expr {$top / 2 - 0.2}] -0.6 [expr {$top / 2 + 0.2}]
 label_at vss m2 -0.13 -0.5 0.13 -0.17
 
+# write wordlines split at the byte boundary
+for {set row 0} {$row < $rows} {incr row} {
+    lassign [row_span $row 0.72 0.95] y1 y2
+    for {set column 0} {$column < $columns} {incr column 2} {
+        if {$column != $byte_columns} {
+            set x [expr {$column * $width}]
+            rect m1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        }
+    }
+
+    # wwl_hi over the low byte in metal3, down to the high byte's metal1 at its first column.
+    # The via1 pad is flush with the wordline's rwl side and overhangs the far side, because
+    # rwl is only one metal1 space away
+    set x [expr {$byte_columns * $width + $drop_x}]
+    lassign [row_span $row 0.72 0.98] y1 y2
+    via_stack $x [expr {($y1 + $y2) / 2}]
+    lassign [row_span $row 0.685 0.985] y1 y2
+    rect m3 -0.5 $y1 $x $y2
+}
+
 # wordline pins on the left
 for {set row 0} {$row < $rows} {incr row} {
-    foreach {name low high} {rwl 0.35 0.58 wwl 0.72 0.95} {
-        if {$row % 2} {
-            set y1 [expr {($row + 1) * $height - $high}]
-        } else {
-            set y1 [expr {$row * $height + $low}]
-        }
-        label_at $name$row m1 -0.5 $y1 0 [expr {$y1 + $high - $low}]
+    foreach {name layer low high} {rwl m1 0.35 0.58 wwl_lo m1 0.72 0.95 wwl_hi m3 0.685 0.985} {
+        lassign [row_span $row $low $high] y1 y2
+        label_at $name$row $layer -0.5 $y1 0 $y2
     }
 }
 

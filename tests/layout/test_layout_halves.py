@@ -16,6 +16,7 @@ MAGICRC = pathlib.Path(PDK_ROOT) / "sky130A" / "libs.tech" / "magic" / "sky130A.
 ROWS = 16
 COLUMNS = 16
 INTERIOR = (7, 7)
+BYTE_COLUMNS = 8
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RELATIVE = 1e-3
@@ -113,13 +114,14 @@ def cell(everything, row, column):
         raise LayoutError(f"{len(pulldowns)} devices for M1 of {name}, not one")
     qb = [end for end in pulldowns[0]["ends"] if end != "vss"][0]
 
+    write_wordline = f"wwl_lo{row}" if column < BYTE_COLUMNS else f"wwl_hi{row}"
     ends = {
         "M1": (NFET, q, (qb, "vss")),
         "M2": (NFET, qb, (q, "vss")),
         "M3": (PFET, q, (qb, "vdd")),
         "M4": (PFET, qb, (q, "vdd")),
-        "M5": (NFET, f"wwl{row}", (q, f"wbl{column}")),
-        "M6": (NFET, f"wwl{row}", (qb, f"wblb{column}")),
+        "M5": (NFET, write_wordline, (q, f"wbl{column}")),
+        "M6": (NFET, write_wordline, (qb, f"wblb{column}")),
     }
     shapes = {}
     for device, (model, gate, terminals) in ends.items():
@@ -237,7 +239,7 @@ def test_edge_cell_unlike_interior_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line", [
-    "X7 a_qb77# wwl7 wblb7 vss sky130_fd_pr__nfet_01v8 ad=0.10813 pd=1.025 as=0.14575 ps=1.63 w=0.55 l=0.3",
+    "X7 a_qb77# wwl_lo7 wblb7 vss sky130_fd_pr__nfet_01v8 ad=0.10813 pd=1.025 as=0.14575 ps=1.63 w=0.55 l=0.3",
     "X11 vdd a_q77# a_qb77# vdd sky130_fd_pr__pfet_01v8 ad=0.1113 pd=1.37 as=0.1113 ps=1.37 w=0.42 l=0.5",
     "X2 a_mid77# rwl7 rbl7 vss sky130_fd_pr__nfet_01v8 ad=0.125 pd=1.25 as=0.265 ps=2.53 w=1 l=0.3",
 ])
