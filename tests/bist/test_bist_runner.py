@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, figures
+from bist_scratch import ROOT, figures
 
 
 def test_standin_cases_all_right(scratch):

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import figures
+from bist_scratch import figures
 
 
 def test_clean_reset(scratch):
