@@ -3,7 +3,7 @@ current_design weyline_bist
 set clk_period 20.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-set macro_inputs [get_ports {en we addr[*] din[*]}]
+set macro_inputs [get_ports {en we wmask[*] addr[*] din[*]}]
 set bench_inputs [get_ports {rst_n start}]
 set bench_outputs [get_ports {done fail}]
 

@@ -4,6 +4,7 @@ module weyline (
     input  logic        clk,
     input  logic        en,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     output logic [15:0] dout,
@@ -21,6 +22,7 @@ module weyline (
     logic [15:0] discharged;
     logic [15:0] read_word, read_unsettled;
     logic [15:0] write_word;
+    logic [1:0]  write_enable;
     logic [3:0]  write_address;
     logic        write_pending, write_anywhere;
     real         rise_time, fall_time;
@@ -29,11 +31,14 @@ module weyline (
 
     // inputs as the latches hold them, and when each input last moved
     logic        en_held, we_held;
+    logic [1:0]  wmask_held;
     logic [3:0]  addr_held;
     logic [15:0] din_held;
+    logic [1:0]  wmask_seen;
     logic [3:0]  addr_seen;
     logic [15:0] din_seen;
     real         en_moved, we_moved;
+    real         wmask_moved [0:1];
     real         addr_moved [0:3];
     real         din_moved [0:15];
 
@@ -77,16 +82,25 @@ module weyline (
         reads = 0;
         en_moved = -1.0e9;
         we_moved = -1.0e9;
+        for (int index = 0; index < 2; index++)
+            wmask_moved[index] = -1.0e9;
         for (int index = 0; index < 4; index++)
             addr_moved[index] = -1.0e9;
         for (int index = 0; index < 16; index++)
             din_moved[index] = -1.0e9;
+        wmask_seen = wmask;
         addr_seen = addr;
         din_seen = din;
     end
 
     always @(en) en_moved = $realtime;
     always @(we) we_moved = $realtime;
+    always @(wmask) begin
+        for (int index = 0; index < 2; index++)
+            if (wmask[index] !== wmask_seen[index])
+                wmask_moved[index] = $realtime;
+        wmask_seen = wmask;
+    end
     always @(addr) begin
         for (int index = 0; index < 4; index++)
             if (addr[index] !== addr_seen[index])
@@ -104,6 +118,16 @@ module weyline (
     // or the edge itself when the window closes earlier, is held unknown
     function automatic logic held(input logic value, input real moved);
         return moved > fall_time - t_setup && moved <= fall_time + (t_hold > 0.0 ? t_hold : 0.0) ? 1'bx : value;
+    endfunction
+
+    // a byte keeps its stored bits while its enable is low, and is lost while the enable is unknown
+    function automatic logic [15:0] written(input logic [15:0] stored, input logic [15:0] word,
+                                            input logic [1:0] enable);
+        logic [15:0] result;
+        for (int byte_index = 0; byte_index < 2; byte_index++)
+            result[8 * byte_index +: 8] = enable[byte_index] === 1'b0 ? stored[8 * byte_index +: 8]
+                                        : enable[byte_index] === 1'b1 ? word[8 * byte_index +: 8] : 8'hxx;
+        return result;
     endfunction
 
     always @(vdd)
@@ -132,6 +156,8 @@ module weyline (
             #(t_hold);
         en_held = held(en, en_moved);
         we_held = held(we, we_moved);
+        for (int index = 0; index < 2; index++)
+            wmask_held[index] = held(wmask[index], wmask_moved[index]);
         for (int index = 0; index < 4; index++)
             addr_held[index] = held(addr[index], addr_moved[index]);
         for (int index = 0; index < 16; index++)
@@ -142,6 +168,7 @@ module weyline (
             write_anywhere = 1'b0;
             write_address = addr_held;
             write_word = din_held;
+            write_enable = wmask_held;
         end else if (en_held === 1'b1 && we_held === 1'b0 && !$isunknown(addr_held)) begin
             read_word = memory[addr_held];
             read_unsettled = discharged;
@@ -155,6 +182,7 @@ module weyline (
                 write_anywhere = $isunknown(addr_held);
                 write_address = addr_held;
                 write_word = 'x;
+                write_enable = wmask_held;
             end
             if (we_held !== 1'b1) begin
                 read_word = 'x;
@@ -166,7 +194,7 @@ module weyline (
         end
     end
 
-    // a write lands at the rising edge if the low phase let the cell flip
+    // a write lands at the rising edge if the low phase let the cell flip, in the bytes it enables
     always @(posedge clk) begin
         rise_time = $realtime;
         if (write_pending) begin
@@ -174,9 +202,9 @@ module weyline (
                 write_word = 'x;
             if (write_anywhere)
                 for (int row = 0; row < 16; row++)
-                    memory[row] = 'x;
+                    memory[row] = written(memory[row], 'x, write_enable);
             else
-                memory[write_address] = write_word;
+                memory[write_address] = written(memory[write_address], write_word, write_enable);
             write_pending = 1'b0;
         end
     end

@@ -6,17 +6,25 @@ module weyline_bist (
     output logic        fail,
     output logic        en,
     output logic        we,
+    output logic [1:0]  wmask,
     output logic [3:0]  addr,
     output logic [15:0] din,
     input  logic [15:0] dout
 );
 
-    // operations {valid, write, inverted}, with 0 for the background and 1 for its inverse
-    localparam logic [2:0] NONE = 3'b000;
-    localparam logic [2:0] R0   = 3'b100;
-    localparam logic [2:0] R1   = 3'b101;
-    localparam logic [2:0] W0   = 3'b110;
-    localparam logic [2:0] W1   = 3'b111;
+    // operations {valid, write, byte enables, inverted bytes}, with 0 for the background and 1
+    // for its inverse, the high byte first
+    localparam logic [5:0] NONE    = 6'b00_00_00;
+    localparam logic [5:0] R0      = 6'b10_11_00;
+    localparam logic [5:0] R1      = 6'b10_11_11;
+    localparam logic [5:0] W0      = 6'b11_11_00;
+    localparam logic [5:0] W1      = 6'b11_11_11;
+
+    // each byte is written alone while din carries the inverse of the other byte, so an enable
+    // stuck at 0 leaves its own byte as it was and one stuck at 1 flips the byte it should spare
+    localparam logic [5:0] W1_HIGH = 6'b11_10_11;
+    localparam logic [5:0] R1_HIGH = 6'b10_11_10;
+    localparam logic [5:0] W1_LOW  = 6'b11_01_01;
 
     localparam logic UP   = 1'b0;
     localparam logic DOWN = 1'b1;
@@ -24,6 +32,7 @@ module weyline_bist (
     localparam logic [2:0] LAST_ELEMENT    = 3'd5;
     localparam logic [2:0] LAST_BACKGROUND = 3'd4;
     localparam logic [3:0] LAST_WORD       = 4'd15;
+    localparam logic [2:0] BYTE_ELEMENT    = 3'd6;
 
     logic        running;
     logic        start_seen;
@@ -35,26 +44,28 @@ module weyline_bist (
     logic [2:0]  background;
     logic [2:0]  element;
     logic [3:0]  word;
-    logic        second;
+    logic [1:0]  step;
 
     logic        down;
-    logic [2:0]  first_operation;
-    logic [2:0]  second_operation;
+    logic [0:3][5:0] operations;
+    logic [5:0]  operation;
     logic        write;
-    logic        inverted;
+    logic [1:0]  enables;
+    logic [1:0]  inverted;
     logic [15:0] pattern;
     logic        begin_test;
     logic        last_operation;
 
-    // march c-
+    // march c-, then the byte writes
     always_comb begin
         case (element)
-            3'd0:    {down, first_operation, second_operation} = {UP,   W0, NONE};
-            3'd1:    {down, first_operation, second_operation} = {UP,   R0, W1};
-            3'd2:    {down, first_operation, second_operation} = {UP,   R1, W0};
-            3'd3:    {down, first_operation, second_operation} = {DOWN, R0, W1};
-            3'd4:    {down, first_operation, second_operation} = {DOWN, R1, W0};
-            default: {down, first_operation, second_operation} = {UP,   R0, NONE};
+            3'd0:    {down, operations} = {UP,   W0,      NONE,    NONE,   NONE};
+            3'd1:    {down, operations} = {UP,   R0,      W1,      NONE,   NONE};
+            3'd2:    {down, operations} = {UP,   R1,      W0,      NONE,   NONE};
+            3'd3:    {down, operations} = {DOWN, R0,      W1,      NONE,   NONE};
+            3'd4:    {down, operations} = {DOWN, R1,      W0,      NONE,   NONE};
+            3'd5:    {down, operations} = {UP,   R0,      NONE,    NONE,   NONE};
+            default: {down, operations} = {UP,   W1_HIGH, R1_HIGH, W1_LOW, R1};
         endcase
     end
 
@@ -70,8 +81,9 @@ module weyline_bist (
         endcase
     end
 
-    assign {write, inverted} = second ? second_operation[1:0] : first_operation[1:0];
-    assign last_operation    = second || second_operation == NONE;
+    assign operation                  = operations[step];
+    assign {write, enables, inverted} = operation[4:0];
+    assign last_operation             = step == 2'd3 || operations[step + 2'd1] == NONE;
 
     // a start edge is taken only once the last read has been compared
     assign begin_test = start && !start_seen && !running && !en && !closing;
@@ -84,7 +96,7 @@ module weyline_bist (
             background <= 3'd0;
             element    <= 3'd0;
             word       <= 4'd0;
-            second     <= 1'b0;
+            step       <= 2'd0;
         end else begin
             start_seen <= start;
             if (begin_test) begin
@@ -92,17 +104,20 @@ module weyline_bist (
                 background <= 3'd0;
                 element    <= 3'd0;
                 word       <= 4'd0;
-                second     <= 1'b0;
+                step       <= 2'd0;
             end else if (running) begin
                 if (!last_operation) begin
-                    second <= 1'b1;
+                    step <= step + 2'd1;
                 end else begin
-                    second <= 1'b0;
+                    step <= 2'd0;
                     if (word != LAST_WORD) begin
                         word <= word + 4'd1;
                     end else begin
                         word <= 4'd0;
-                        if (element != LAST_ELEMENT) begin
+                        // the byte writes end every background
+                        if (element == LAST_ELEMENT) begin
+                            element <= BYTE_ELEMENT;
+                        end else if (element != BYTE_ELEMENT) begin
                             element <= element + 3'd1;
                         end else begin
                             element <= 3'd0;
@@ -124,6 +139,7 @@ module weyline_bist (
         if (!rst_n) begin
             en       <= 1'b0;
             we       <= 1'b0;
+            wmask    <= 2'b11;
             addr     <= 4'd0;
             din      <= 16'h0000;
             check    <= 1'b0;
@@ -136,8 +152,9 @@ module weyline_bist (
         end else begin
             en       <= running;
             we       <= running && write;
+            wmask    <= enables;
             addr     <= down ? ~word : word;
-            din      <= inverted ? ~pattern : pattern;
+            din      <= pattern ^ {{8{inverted[1]}}, {8{inverted[0]}}};
             check    <= running && !write;
             compare  <= check;
             closing  <= en && !running;

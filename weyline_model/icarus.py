@@ -51,18 +51,27 @@ def picoseconds(seconds):
 
 
 def testbench(pattern, supply, stop):
-    """A bench that plays the pattern's input events into the model and prints every dout change."""
+    """A bench that plays the pattern's input events into the model and prints every dout change.
+
+    Every input must have a level at time 0, so that no input is left floating in the model.
+    """
+    missing = [name for name in stimulus.INPUTS
+               if not any(at == 0 and signal == name for at, signal, _ in pattern.events)]
+    if missing:
+        raise ModelError(f"the pattern gives no level at time 0 to {', '.join(missing)}")
     lines = [
         "`timescale 1ns/1ps",
         "",
         "module weyline_bench;",
         "    logic clk, en, we;",
+        "    logic [1:0] wmask;",
         "    logic [3:0] addr;",
         "    logic [15:0] din;",
         "    logic [15:0] dout;",
         "    real vdd;",
         "",
-        "    weyline dut (.clk(clk), .en(en), .we(we), .addr(addr), .din(din), .dout(dout), .vdd(vdd));",
+        "    weyline dut (.clk(clk), .en(en), .we(we), .wmask(wmask), .addr(addr), .din(din), .dout(dout),",
+        "                 .vdd(vdd));",
         "",
         '    always @(dout) $display("dout %0.3f %b", $realtime, dout);',
         "",
@@ -79,7 +88,9 @@ def testbench(pattern, supply, stop):
         if at > now:
             lines.append(f"        #({(at - now) / 1000:.3f});")
             now = at
-        if name.startswith("addr"):
+        if name.startswith("wmask"):
+            lines.append(f"        wmask[{name[5:]}] = 1'b{value};")
+        elif name.startswith("addr"):
             lines.append(f"        addr[{name[4:]}] = 1'b{value};")
         elif name.startswith("din"):
             lines.append(f"        din[{name[3:]}] = 1'b{value};")
@@ -222,8 +233,8 @@ def simulate(parameter_file, period, cycles, folder, launch=None, stored=None, s
     """Run the model over a pattern at one clock period, for a sweep over period.
 
     cycles are (en, we, address, word, expected) as in benches/stimulus.tcl, expected being the
-    word a read must return or None. Returns the outcome: pass or fail, each checked bit's access
-    from its falling edge, and the failing bits.
+    word a read must return or None, and every write is a whole word. Returns the outcome: pass
+    or fail, each checked bit's access from its falling edge, and the failing bits.
     """
     launch = 0.525 * period if launch is None else launch
     pattern = stimulus.from_cycles([cycle[:4] for cycle in cycles], period, launch, stored)

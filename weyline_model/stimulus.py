@@ -4,7 +4,9 @@ from dataclasses import dataclass, field
 from .netlists import NetlistError, cards
 
 BITS = 16
-INPUTS = ("clk", "en", "we") + tuple(f"addr{bit}" for bit in range(4)) + tuple(f"din{bit}" for bit in range(BITS))
+BYTE_ENABLES = ("wmask0", "wmask1")
+INPUTS = (("clk", "en", "we") + BYTE_ENABLES + tuple(f"addr{bit}" for bit in range(4))
+          + tuple(f"din{bit}" for bit in range(BITS)))
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SOURCE = re.compile(r"^v(\w+)\s+\S+\s+0\s+pwl\s*\((.*)\)\s*$", re.IGNORECASE)
@@ -76,7 +78,12 @@ def transitions(name, points):
 
 
 def parse(text):
-    """Inputs, period and stored words of a stimulus that benches/stimulus.tcl wrote."""
+    """Inputs, period and stored words of a stimulus that benches/stimulus.tcl wrote.
+
+    Every input of the macro must have its source, the byte enables wmask0 and wmask1 included,
+    so a stimulus written before the macro took byte writes is refused rather than read as one
+    that writes whole words.
+    """
     settings = {}
     sources = {}
     stored = {}
@@ -146,7 +153,8 @@ def from_cycles(cycles, period, launch, stored=None, edge=0.2e-9):
     """A stimulus laid out as benches/stimulus.tcl lays one out, for a sweep of the period.
 
     A cycle is (en, we, address, word); the clock is high in the first half of each cycle, and
-    the inputs of cycle k change launch seconds after the falling edge of cycle k - 1.
+    the inputs of cycle k change launch seconds after the falling edge of cycle k - 1. Both byte
+    enables stay high, so every write is a whole word.
     """
     if period <= 0 or not 0 < launch < period:
         raise StimulusError(f"period {period:g} s with launch {launch:g} s is not a cycle")
@@ -158,6 +166,7 @@ def from_cycles(cycles, period, launch, stored=None, edge=0.2e-9):
     for k, (enable, write, address, word) in enumerate(cycles):
         time = 0.0 if k == 0 else (k - 0.5) * period + launch + edge / 2
         levels = {"en": enable, "we": write}
+        levels.update({name: 1 for name in BYTE_ENABLES})
         levels.update({f"addr{bit}": (address >> bit) & 1 for bit in range(4)})
         levels.update({f"din{bit}": (word >> bit) & 1 for bit in range(BITS)})
         events += [(time, name, int(value)) for name, value in levels.items()]

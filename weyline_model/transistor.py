@@ -2,7 +2,7 @@ import math
 import os
 
 from . import netlists, spice, terms, waves
-from .stimulus import Stimulus, StimulusError
+from .stimulus import BYTE_ENABLES, Stimulus, StimulusError
 from .waves import READ_ACCESS_CASES, MeasurementError, value_at
 
 BITS = 16
@@ -26,7 +26,7 @@ MARGIN = 0.5e-9
 
 
 def added_write(pattern, row=ROW, word=ADDED_WORD):
-    """The pattern with one more cycle, a write of word to row.
+    """The pattern with one more cycle, a write of the whole word to row.
 
     The clock repeats its last period and the inputs move as long after the new rising edge as
     those of the last cycle did. Returns the new pattern, whose points hold each input's
@@ -52,6 +52,7 @@ def added_write(pattern, row=ROW, word=ADDED_WORD):
     events += [(start + edge / 2, "clk", 1), (start + period / 2 + edge / 2, "clk", 0)]
 
     levels = {"en": 1, "we": 1}
+    levels.update({name: 1 for name in BYTE_ENABLES})
     levels.update({f"addr{bit}": (row >> bit) & 1 for bit in range(4)})
     levels.update({f"din{bit}": (word >> bit) & 1 for bit in range(BITS)})
     for name, value in levels.items():
@@ -117,7 +118,8 @@ def run(setup, folder, original):
 
 
 def far_row_words(pattern):
-    """The far row's word before each cycle and after the last, following the writes of the pattern."""
+    """The far row's word before each cycle and after the last, following the writes of the pattern
+    in the bytes that they enable."""
     word = pattern.stored.get(ROW)
     if word is None:
         raise StimulusError(f"the stimulus stores no word in row {ROW}")
@@ -128,7 +130,10 @@ def far_row_words(pattern):
         if pattern.level("en", edge) and pattern.level("we", edge):
             address = sum(pattern.level(f"addr{bit}", edge) << bit for bit in range(4))
             if address == ROW:
-                word = sum(pattern.level(f"din{bit}", edge) << bit for bit in range(BITS))
+                written = sum(pattern.level(f"din{bit}", edge) << bit for bit in range(BITS))
+                enabled = sum(0xff << 8 * index for index, name in enumerate(BYTE_ENABLES)
+                              if pattern.level(name, edge))
+                word = (word & ~enabled) | (written & enabled)
     return words + [word]
 
 

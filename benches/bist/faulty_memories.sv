@@ -11,6 +11,7 @@ module weyline_stuck_bit #(
     input  logic        clk,
     input  logic        en,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     output logic [15:0] dout,
@@ -23,7 +24,7 @@ module weyline_stuck_bit #(
 
     assign stored = (addr == WORD) ? (din & ~MASK) | ({16{VALUE}} & MASK) : din;
 
-    weyline memory (.clk, .en, .we, .addr, .din(stored), .dout, .vdd);
+    weyline memory (.clk, .en, .we, .wmask, .addr, .din(stored), .dout, .vdd);
 
 endmodule
 
@@ -37,6 +38,7 @@ module weyline_coupled_bits #(
     input  logic        clk,
     input  logic        en,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     output logic [15:0] dout,
@@ -49,7 +51,7 @@ module weyline_coupled_bits #(
 
     assign stored = (addr == WORD) ? (din & ~MASK) | ({16{din[AGGRESSOR]}} & MASK) : din;
 
-    weyline memory (.clk, .en, .we, .addr, .din(stored), .dout, .vdd);
+    weyline memory (.clk, .en, .we, .wmask, .addr, .din(stored), .dout, .vdd);
 
 endmodule
 
@@ -62,6 +64,7 @@ module weyline_address_alias #(
     input  logic        clk,
     input  logic        en,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     output logic [15:0] dout,
@@ -72,12 +75,13 @@ module weyline_address_alias #(
 
     assign decoded = (addr == ALIAS) ? TARGET : addr;
 
-    weyline memory (.clk, .en, .we, .addr(decoded), .din, .dout, .vdd);
+    weyline memory (.clk, .en, .we, .wmask, .addr(decoded), .din, .dout, .vdd);
 
 endmodule
 
 // transition fault
 // one bit of one word cannot rise: a 1 written over its stored 0 leaves it at 0
+// a byte write that leaves the bit's byte alone does not move it
 module weyline_transition_fault #(
     parameter logic [3:0] WORD = 4'd10,
     parameter int         BIT  = 13
@@ -85,6 +89,7 @@ module weyline_transition_fault #(
     input  logic        clk,
     input  logic        en,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     output logic [15:0] dout,
@@ -103,7 +108,7 @@ module weyline_transition_fault #(
     // the stored bit is taken at the falling edge and kept from the rising edge, so that
     // stored never moves near the edge at which the model captures it
     always @(negedge clk) begin
-        write_seen <= en === 1'b1 && we === 1'b1 && addr == WORD;
+        write_seen <= en === 1'b1 && we === 1'b1 && wmask[BIT / 8] === 1'b1 && addr == WORD;
         written    <= stored[BIT];
     end
 
@@ -112,13 +117,13 @@ module weyline_transition_fault #(
             held <= written;
     end
 
-    weyline memory (.clk, .en, .we, .addr, .din(stored), .dout, .vdd);
+    weyline memory (.clk, .en, .we, .wmask, .addr, .din(stored), .dout, .vdd);
 
 endmodule
 
 // coupling between two words
 // a write that takes bit BIT of word AGGRESSOR from 1 to 0 sets the same bit of word
-// VICTIM, which then reads 1 until VICTIM is written again
+// VICTIM, which then reads 1 until that bit of VICTIM is written again
 module weyline_coupled_words #(
     parameter logic [3:0] AGGRESSOR = 4'd4,
     parameter logic [3:0] VICTIM    = 4'd12,
@@ -127,6 +132,7 @@ module weyline_coupled_words #(
     input  logic        clk,
     input  logic        en,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     output logic [15:0] dout,
@@ -143,7 +149,7 @@ module weyline_coupled_words #(
     assign dout = forced ? word_read | MASK : word_read;
 
     always @(negedge clk) begin
-        if (en === 1'b1 && we === 1'b1) begin
+        if (en === 1'b1 && we === 1'b1 && wmask[BIT / 8] === 1'b1) begin
             if (addr == AGGRESSOR) begin
                 if (aggressor_bit === 1'b1 && din[BIT] === 1'b0)
                     victim_set <= 1'b1;
@@ -156,6 +162,35 @@ module weyline_coupled_words #(
         end
     end
 
-    weyline memory (.clk, .en, .we, .addr, .din, .dout(word_read), .vdd);
+    weyline memory (.clk, .en, .we, .wmask, .addr, .din, .dout(word_read), .vdd);
+
+endmodule
+
+// byte enable stuck at VALUE
+// the cells power up at 0, so that a byte that is never written reads a known word and the
+// sequencer itself must flag it
+module weyline_stuck_enable #(
+    parameter int   BYTE  = 0,
+    parameter logic VALUE = 1'b1
+) (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        we,
+    input  logic [1:0]  wmask,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [15:0] dout,
+    input  real         vdd
+);
+
+    logic [1:0] enables;
+
+    assign enables = BYTE == 0 ? {wmask[1], VALUE} : {VALUE, wmask[0]};
+
+    initial
+        for (int row = 0; row < 16; row++)
+            memory.memory[row] = 16'h0000;
+
+    weyline memory (.clk, .en, .we, .wmask(enables), .addr, .din, .dout, .vdd);
 
 endmodule

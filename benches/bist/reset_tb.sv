@@ -5,13 +5,14 @@ module reset_tb;
     localparam real PERIOD_NS    = 20.0;
     localparam int  RESET_CYCLES = 4;
     localparam int  IDLE_CYCLES  = 32;
-    localparam int  RUN_CYCLES   = 900;
+    localparam int  RUN_CYCLES   = 1200;
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic [15:0] dout  = 16'hxxxx;
     wire         done, fail, en, we;
+    wire  [1:0]  wmask;
     wire  [3:0]  addr;
     wire  [15:0] din;
 
@@ -20,7 +21,7 @@ module reset_tb;
     int          unknown_outputs = 0;
     int          edges = 0;
 
-    weyline_bist bist (.clk, .rst_n, .start, .done, .fail, .en, .we, .addr, .din, .dout);
+    weyline_bist bist (.clk, .rst_n, .start, .done, .fail, .en, .we, .wmask, .addr, .din, .dout);
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -28,7 +29,7 @@ module reset_tb;
     // dout stays X until the first read, so that an idle sequencer is seen to ignore it
     always @(negedge clk) begin
         if (en === 1'b1 && we === 1'b1)
-            words[addr] <= din;
+            words[addr] <= {wmask[1] ? din[15:8] : words[addr][15:8], wmask[0] ? din[7:0] : words[addr][7:0]};
         else if (en === 1'b1)
             dout <= words[addr];
     end
@@ -47,7 +48,8 @@ module reset_tb;
     always @(clk) begin
         if (counting) begin
             unknown_outputs += unknown_bits(done, 1) + unknown_bits(fail, 1) + unknown_bits(en, 1)
-                               + unknown_bits(we, 1) + unknown_bits(addr, 4) + unknown_bits(din, 16);
+                               + unknown_bits(we, 1) + unknown_bits(wmask, 2) + unknown_bits(addr, 4)
+                               + unknown_bits(din, 16);
             edges++;
         end
     end

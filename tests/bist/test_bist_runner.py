@@ -10,8 +10,25 @@ def test_standin_cases_all_right(scratch):
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == ["failures = 0"]
     cases = [line for line in result.stdout.splitlines() if line.startswith("case ")]
-    assert len(cases) == 6
-    assert all("done 1" in line and "cycles 802," in line and "verdict right" in line for line in cases)
+    assert len(cases) == 10
+    assert all("done 1" in line and "cycles 1122," in line and "verdict right" in line for line in cases)
+    for byte in ("low", "high"):
+        for value in (0, 1):
+            assert f"case {byte}_byte_enable_stuck_at_{value}: done 1, fail 1," in result.stdout
+
+
+def test_memory_that_ignores_the_byte_enables_fails(scratch):
+    # a stand-in that writes whole words passes March C- but fails the byte writes
+    path = scratch.path("model", "weyline.sv")
+    with open(path) as handle:
+        text = handle.read()
+    masked = "memory[addr] = written(memory[addr], din);"
+    assert masked in text
+    with open(path, "w") as handle:
+        handle.write(text.replace(masked, "memory[addr] = din;"))
+    result = scratch.run("bist.tcl")
+    assert result.returncode == 0, result.stderr
+    assert "case good_memory: done 1, fail 1," in result.stdout
 
 
 @pytest.mark.parametrize("patch", ["march_ascending.patch", "march_no_final_read.patch"])
@@ -23,6 +40,18 @@ def test_weaker_march_is_seen(scratch, patch):
     assert figures(result.stdout) == ["failures = 1"]
     assert "case word_4_bit_15_falling_sets_word_12: done 1, fail 0," in result.stdout
     assert "case word_10_bit_13_cannot_rise: done 1, fail 1," in result.stdout
+
+
+def test_whole_word_writes_are_seen(scratch):
+    with open(f"{ROOT}/tests/cases/bist/march_whole_word_writes.patch") as handle:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=scratch.root, stdin=handle, check=True)
+    result = scratch.run("bist.tcl")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == ["failures = 2"]
+    assert "case good_memory: done 1, fail 0," in result.stdout
+    assert "case low_byte_enable_stuck_at_1: done 1, fail 0," in result.stdout
+    assert "case high_byte_enable_stuck_at_1: done 1, fail 0," in result.stdout
+    assert "case low_byte_enable_stuck_at_0: done 1, fail 1," in result.stdout
 
 
 def test_counter_fault_is_seen(scratch):

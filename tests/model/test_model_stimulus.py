@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from weyline_model import netlists, stimulus, transistor
@@ -66,12 +68,39 @@ def test_garbled_stimulus_fails(text, message):
         stimulus.parse(text)
 
 
+def test_byte_enables_are_read(cases):
+    byte_writes = stimulus.read(os.path.join(cases, "byte_writes.sp"))
+    assert byte_writes.cycles == 4
+    assert byte_writes.stored == {15: 0xffff}
+    low = [(time, value) for time, name, value in byte_writes.events if name == "wmask0"]
+    high = [(time, value) for time, name, value in byte_writes.events if name == "wmask1"]
+    same(low, [(0.0, 1), (10.35 * NS, 0)])
+    same(high, [(0.0, 0), (10.35 * NS, 1), (20.35 * NS, 0)])
+    assert byte_writes.points["wmask1"][0] == (0.0, 0)
+    assert byte_writes.level("wmask1", 15.1 * NS) == 1
+
+
+def test_far_row_follows_the_enabled_bytes(cases):
+    byte_writes = stimulus.read(os.path.join(cases, "byte_writes.sp"))
+    assert transistor.far_row_words(byte_writes) == [0xffff, 0xff34, 0xab34, 0xab34, 0xab34]
+    low, high = transistor.cases(byte_writes)["write"]
+    assert set(low[1]) == {0, 1, 3, 6, 7} and set(high[1]) == {10, 12, 14}
+
+
+def test_stimulus_without_a_byte_enable_fails(cases):
+    with pytest.raises(StimulusError, match="no source for wmask1"):
+        stimulus.read(os.path.join(cases, "no_wmask1.sp"))
+
+
 def test_cycles_are_laid_out_like_the_bench_stimulus():
     laid_out = stimulus.from_cycles([(0, 0, 0, 0), (1, 0, 5, 0)], 20 * NS, 10.5 * NS, {5: 0x1234})
     clock = [(time, value) for time, name, value in laid_out.events if name == "clk"]
     same(clock, [(0.0, 1), (10.1 * NS, 0), (20.1 * NS, 1), (30.1 * NS, 0)])
     enable = [(time, value) for time, name, value in laid_out.events if name == "en"]
     same(enable, [(0.0, 0), (20.6 * NS, 1)])
+    for name in stimulus.BYTE_ENABLES:
+        assert {value for _, signal, value in laid_out.events if signal == name} == {1}
+        assert laid_out.initial(name) == 1
     with pytest.raises(StimulusError):
         stimulus.from_cycles([(0, 0, 0, 0)], 10 * NS, 12 * NS)
 

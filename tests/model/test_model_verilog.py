@@ -19,12 +19,14 @@ def params(cases, case=""):
 
 
 def pattern(cycles, edges, stored):
-    """Cycles (en, we, address, word), each with its own (fall, rise) in ns; inputs change 0.3 ns after the rise before."""
+    """Cycles (en, we, address, word) or (en, we, address, word, wmask), each with its own (fall, rise)
+    in ns; inputs change 0.3 ns after the rise before, and wmask is 0b11 unless given."""
     events = [(0.0, "clk", 1)]
     rise = 0.0
-    for (enable, write, address, word), (fall, next_rise) in zip(cycles, edges):
+    for (enable, write, address, word, *mask), (fall, next_rise) in zip(cycles, edges):
         at = 0.0 if rise == 0 else (rise + 0.3) * NS
-        levels = {"en": enable, "we": write}
+        mask = mask[0] if mask else 0b11
+        levels = {"en": enable, "we": write, "wmask0": mask & 1, "wmask1": mask >> 1}
         levels.update({f"addr{bit}": (address >> bit) & 1 for bit in range(4)})
         levels.update({f"din{bit}": (word >> bit) & 1 for bit in range(16)})
         events += [(at, name, value) for name, value in levels.items()]
@@ -234,3 +236,62 @@ def test_window_before_the_edge_reaches_up_to_the_edge(cases, tmp_path):
         stimulus = with_moves(pattern(cycles, [(5, 10), (15, 20)], {3: 0xffff}), [(at, "din2", 0)])
         trace = icarus.run(str(folder / "weyline_params.svh"), stimulus, tmp_path / f"run_{at}", stop=20 * NS)
         assert word_at(trace, 19.9) == expected[:13] + bit + expected[14:], at
+
+
+def test_byte_write_stimulus_reads_back_its_bytes(cases, tmp_path):
+    byte_writes = stimulus.read(os.path.join(cases, "byte_writes.sp"))
+    trace = icarus.run(params(cases), byte_writes, tmp_path)
+    assert word_at(trace, 39.9) == format(0xab34, "016b")
+
+
+@pytest.mark.parametrize("mask, expected", [(0b00, 0xffff), (0b01, 0xff34), (0b10, 0x12ff), (0b11, 0x1234)])
+def test_each_mask_writes_its_own_bytes(cases, tmp_path, mask, expected):
+    cycles = [(1, 1, 3, 0x1234, mask), (1, 0, 3, 0)]
+    trace = icarus.run(params(cases), pattern(cycles, [(5, 10), (15, 20)], {3: 0xffff}), tmp_path, stop=20 * NS)
+    assert word_at(trace, 19.9) == format(expected, "016b")
+
+
+@pytest.mark.parametrize("mask, name, expected", [
+    (0b11, "wmask1", "x" * 8 + "00110100"),
+    (0b01, "wmask1", "x" * 8 + "00110100"),
+    (0b11, "wmask0", "00010010" + "x" * 8),
+    (0b10, "wmask0", "00010010" + "x" * 8),
+])
+def test_byte_enable_moving_inside_the_window_leaves_its_byte_unknown(cases, tmp_path, mask, name, expected):
+    moved = 1 - ((mask >> int(name[-1])) & 1)
+    cycles = [(1, 1, 3, 0x1234, mask), (1, 0, 3, 0)]
+    stimulus = with_moves(pattern(cycles, [(5, 10), (15, 20)], {3: 0xffff}), [(5 - 0.01, name, moved)])
+    trace = icarus.run(params(cases), stimulus, tmp_path, stop=20 * NS)
+    assert word_at(trace, 19.9) == expected
+
+
+def test_byte_enables_are_ignored_in_a_read(cases, tmp_path):
+    cycles = [(1, 0, 1, 0, 0b00), (1, 0, 1, 0, 0b10)]
+    stimulus = with_moves(pattern(cycles, [(5, 10), (15, 20)], {1: 0x00ff}), [(14.95, "wmask0", 1)])
+    trace = icarus.run(params(cases), stimulus, tmp_path, stop=20 * NS)
+    assert word_at(trace, 9.9) == format(0x00ff, "016b")
+    assert word_at(trace, 19.9) == format(0x00ff, "016b")
+
+
+def test_write_with_both_enables_low_is_idle(cases, tmp_path):
+    cycles = [(1, 0, 2, 0), (1, 1, 2, 0x0000, 0b00), (1, 0, 2, 0)]
+    trace = icarus.run(params(cases), pattern(cycles, [(5, 10), (15, 20), (25, 30)], {2: 0xbeef}), tmp_path,
+                       stop=30 * NS)
+    assert word_at(trace, 9.9) == format(0xbeef, "016b")
+    assert all(time < 10 * NS or time > 25 * NS for time, _ in trace.changes)
+    assert word_at(trace, 29.9) == format(0xbeef, "016b")
+
+
+def test_write_to_an_unknown_row_spoils_only_the_enabled_byte(cases, tmp_path):
+    stored = {row: 0x0f0f for row in range(16)}
+    events = pattern([(1, 1, 5, 0xffff, 0b10), (1, 0, 9, 0)], [(5, 10), (15, 20)], stored).events
+    events = [(time, name, "x" if name == "addr2" and time == 0 else value) for time, name, value in events]
+    trace = icarus.run(params(cases), Stimulus(10 * NS, 2, events, stored), tmp_path, stop=20 * NS)
+    assert word(trace, 19) == "x" * 8 + "00001111"
+
+
+def test_pattern_without_byte_enables_stops(cases, tmp_path):
+    events = pattern([(1, 1, 5, 0xffff), (1, 0, 5, 0)], [(5, 10), (15, 20)], {}).events
+    events = [event for event in events if not event[1].startswith("wmask")]
+    with pytest.raises(icarus.ModelError, match="wmask0, wmask1"):
+        icarus.run(params(cases), Stimulus(10 * NS, 2, events, {}), tmp_path, stop=20 * NS)
