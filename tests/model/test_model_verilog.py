@@ -6,12 +6,17 @@ import pytest
 from weyline_model import icarus, stimulus, waves
 from weyline_model.stimulus import Stimulus
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on the PATH")
-
 NS = 1e-9
 ACCESS1 = 1.35
 ACCESS0 = 0.75
 HOLD = 0.6
+
+
+@pytest.fixture(autouse=True)
+def simulator():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on the path")
 
 
 def params(cases, case=""):
