@@ -8,17 +8,19 @@ leakage: array and bitline periphery, clock high, no access
 vdd vdd 0 {vdd}
 vss vss 0 0
 vload vload 0 {vdd}
-xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0
-+ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl0 wbl1 wbl2
-+ wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3
-+ wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rbl0 rbl1 rbl2 rbl3
-+ rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd vss weyline_array
+xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl_lo0
++ wwl_lo1 wwl_lo2 wwl_lo3 wwl_lo4 wwl_lo5 wwl_lo6 wwl_lo7 wwl_lo8 wwl_lo9 wwl_lo10 wwl_lo11 wwl_lo12
++ wwl_lo13 wwl_lo14 wwl_lo15 wwl_hi0 wwl_hi1 wwl_hi2 wwl_hi3 wwl_hi4 wwl_hi5 wwl_hi6 wwl_hi7 wwl_hi8
++ wwl_hi9 wwl_hi10 wwl_hi11 wwl_hi12 wwl_hi13 wwl_hi14 wwl_hi15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6
++ wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7
++ wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8
++ rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd vss weyline_array
 xcolumn din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 le_n
-+ wd_en rd_en pc_n wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
-+ wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13
-+ wblb14 wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14
-+ rbl15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
-+ dout14 dout15 vdd vss weyline_column
++ wd_en wd_en rd_en pc_n wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13
++ wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12
++ wblb13 wblb14 wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13
++ rbl14 rbl15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
++ dout13 dout14 dout15 vdd vss weyline_column
 
 * rows 0 to 14 are written with one value and row 15 with another, last,
 * so that the write drivers are left holding the bitlines against the
@@ -30,37 +32,53 @@ vdata data 0 pwl(0 {vdd*stored} 7n {vdd*stored} 7.2n {vdd*last})
 vwd_en wd_en_source 0 pwl(0 0 0.5n 0 0.7n {vdd} 15n {vdd} 15.2n 0)
 rwd_en wd_en_source wd_en 500
 rrwl0 rwl0 vss 500
-rwwl0 wwl0 write_rows 500
+rwwl_lo0 wwl_lo0 write_rows 500
+rwwl_hi0 wwl_hi0 write_rows 500
 rrwl1 rwl1 vss 500
-rwwl1 wwl1 write_rows 500
+rwwl_lo1 wwl_lo1 write_rows 500
+rwwl_hi1 wwl_hi1 write_rows 500
 rrwl2 rwl2 vss 500
-rwwl2 wwl2 write_rows 500
+rwwl_lo2 wwl_lo2 write_rows 500
+rwwl_hi2 wwl_hi2 write_rows 500
 rrwl3 rwl3 vss 500
-rwwl3 wwl3 write_rows 500
+rwwl_lo3 wwl_lo3 write_rows 500
+rwwl_hi3 wwl_hi3 write_rows 500
 rrwl4 rwl4 vss 500
-rwwl4 wwl4 write_rows 500
+rwwl_lo4 wwl_lo4 write_rows 500
+rwwl_hi4 wwl_hi4 write_rows 500
 rrwl5 rwl5 vss 500
-rwwl5 wwl5 write_rows 500
+rwwl_lo5 wwl_lo5 write_rows 500
+rwwl_hi5 wwl_hi5 write_rows 500
 rrwl6 rwl6 vss 500
-rwwl6 wwl6 write_rows 500
+rwwl_lo6 wwl_lo6 write_rows 500
+rwwl_hi6 wwl_hi6 write_rows 500
 rrwl7 rwl7 vss 500
-rwwl7 wwl7 write_rows 500
+rwwl_lo7 wwl_lo7 write_rows 500
+rwwl_hi7 wwl_hi7 write_rows 500
 rrwl8 rwl8 vss 500
-rwwl8 wwl8 write_rows 500
+rwwl_lo8 wwl_lo8 write_rows 500
+rwwl_hi8 wwl_hi8 write_rows 500
 rrwl9 rwl9 vss 500
-rwwl9 wwl9 write_rows 500
+rwwl_lo9 wwl_lo9 write_rows 500
+rwwl_hi9 wwl_hi9 write_rows 500
 rrwl10 rwl10 vss 500
-rwwl10 wwl10 write_rows 500
+rwwl_lo10 wwl_lo10 write_rows 500
+rwwl_hi10 wwl_hi10 write_rows 500
 rrwl11 rwl11 vss 500
-rwwl11 wwl11 write_rows 500
+rwwl_lo11 wwl_lo11 write_rows 500
+rwwl_hi11 wwl_hi11 write_rows 500
 rrwl12 rwl12 vss 500
-rwwl12 wwl12 write_rows 500
+rwwl_lo12 wwl_lo12 write_rows 500
+rwwl_hi12 wwl_hi12 write_rows 500
 rrwl13 rwl13 vss 500
-rwwl13 wwl13 write_rows 500
+rwwl_lo13 wwl_lo13 write_rows 500
+rwwl_hi13 wwl_hi13 write_rows 500
 rrwl14 rwl14 vss 500
-rwwl14 wwl14 write_rows 500
+rwwl_lo14 wwl_lo14 write_rows 500
+rwwl_hi14 wwl_hi14 write_rows 500
 rrwl15 rwl15 vss 500
-rwwl15 wwl15 write_last 500
+rwwl_lo15 wwl_lo15 write_last 500
+rwwl_hi15 wwl_hi15 write_last 500
 rpc_n pc_n vss 500
 rrd_en rd_en vss 500
 rle_n le_n vss 500

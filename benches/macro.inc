@@ -9,7 +9,7 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut clk en we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
+xdut clk en we wmask0 wmask1 addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 + dout12 dout13 dout14 dout15 vdd vss weyline
 

@@ -7,11 +7,12 @@ set bits 16
 set edge 0.2e-9
 set source_ohm 500
 
-# a cycle is {en we addr din expected}; expected is a word, or "" when the
-# cycle's output is not checked
-proc write {address word} { list 1 1 $address $word "" }
-proc read {address {expected ""}} { list 1 0 $address 0 $expected }
-proc idle {{we 0} {address 0} {word 0}} { list 0 $we $address $word "" }
+# a cycle is {en we addr din expected mask}; expected is a word, or "" when
+# the cycle's output is not checked, and mask holds the byte enables, both
+# set unless a write names them
+proc write {address word {mask 3}} { list 1 1 $address $word "" $mask }
+proc read {address {expected ""}} { list 1 0 $address 0 $expected 3 }
+proc idle {{we 0} {address 0} {word 0}} { list 0 $we $address $word "" 3 }
 
 proc rotate {word count} {
     set count [expr {$count % 16}]
@@ -59,7 +60,7 @@ proc stimulus {name period launch cycles} {
         lappend clock [list [expr {$k * $period}] [level 1]] [list [expr {($k + 0.5) * $period}] [level 0]]
     }
 
-    set inputs {en we addr0 addr1 addr2 addr3}
+    set inputs {en we wmask0 wmask1 addr0 addr1 addr2 addr3}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend inputs din$bit
     }
@@ -70,10 +71,13 @@ proc stimulus {name period launch cycles} {
         set expected($bit) {}
     }
     for {set k 0} {$k < $count} {incr k} {
-        lassign [lindex $cycles $k] en we address word check
+        lassign [lindex $cycles $k] en we address word check mask
         set time [expr {$k == 0 ? 0 : ($k - 0.5) * $period + $launch}]
         lappend steps(en) [list $time [level $en]]
         lappend steps(we) [list $time [level $we]]
+        for {set bit 0} {$bit < 2} {incr bit} {
+            lappend steps(wmask$bit) [list $time [level [expr {($mask >> $bit) & 1}]]]
+        }
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend steps(addr$bit) [list $time [level [expr {($address >> $bit) & 1}]]]
         }
@@ -203,9 +207,11 @@ stimulus disturb 20e-9 10.5e-9 [list [idle] \
     [write 15 0x5555] [write 14 0xaaaa] [read 15 0x5555] [read 14 0xaaaa]]
 stored disturb [all_rows $board]
 
-# end_of_write: both data directions into one row, the first over its
-# inverse
-stimulus end_of_write 20e-9 10.5e-9 [list [write 15 0x5555] [write 15 0xaaaa] [idle]]
+# end_of_write: a word over its inverse, which flips half the bits of each
+# byte each way, then the high byte alone back and a read; the last cycle
+# only ends the read
+stimulus end_of_write 20e-9 10.5e-9 [list [write 15 0x5555] [write 15 0xaaaa 2] \
+    [read 15 0xaa55] [idle]]
 stored end_of_write [all_rows $board]
 
 # input_hold: each cycle's inputs change 0.2 ns after the falling edge
@@ -214,7 +220,7 @@ set first_word 0x0f0f
 set held_word 0x3c3c
 set second_word 0xf0f0
 stimulus input_hold 40e-9 0.2e-9 [list [idle] \
-    [write 10 $first_word] [write 5 $held_word] [list 1 0 10 [invert $held_word] $first_word] \
+    [write 10 $first_word] [write 5 $held_word] [list 1 0 10 [invert $held_word] $first_word 3] \
     [read 5 $held_word] [write 10 $second_word] [read 5 $held_word] [read 10 $second_word] \
     [idle 1 5 0] [read 5 $held_word]]
 set rows $board
@@ -239,6 +245,33 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     }
 }
 set channel [open $out/write_after_idle.sp a]
+puts $channel "* both write bitlines high at the start"
+puts $channel [card [concat .ic $levels]]
+close $channel
+
+# byte_write: each mask over a known word, every bit read back. The first
+# write follows an idle with both write bitlines of every column high and
+# leaves the low byte's there; the next two find the disabled byte's
+# bitlines holding the inverse of what its row stores.
+set word_a $word(15)
+set high_only [expr {([invert $word_a] & 0xff00) | ($word_a & 0x00ff)}]
+set low_only [expr {($word_a & 0xff00) | ([invert $word_a] & 0x00ff)}]
+stimulus byte_write 20e-9 10.5e-9 [list [idle] \
+    [write 15 [invert $word_a] 2] [read 15 $high_only] \
+    [write 0 [invert $word_a] 1] [read 0 $low_only] \
+    [write 15 [invert $high_only] 0] [read 15 $high_only] \
+    [write 15 [invert $high_only] 3] [read 15 [invert $high_only]] \
+    [read 0 $low_only] [idle]]
+set rows $distinct
+lset rows 0 $word_a
+stored byte_write [all_rows $rows]
+set levels {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    foreach line {wbl wblb} {
+        lappend levels "v(xdut.$line$bit)={vdd}"
+    }
+}
+set channel [open $out/byte_write.sp a]
 puts $channel "* both write bitlines high at the start"
 puts $channel [card [concat .ic $levels]]
 close $channel

@@ -6,15 +6,19 @@ S {}
 E {}
 C {devices/ipin.sym} -120 -530 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} 8040 -590 0 0 {name=p2 lab=en_l}
-C {devices/ipin.sym} 7560 -560 0 0 {name=p3 lab=we_l}
-C {devices/ipin.sym} 1820 -440 0 0 {name=p4 lab=rep}
-C {devices/opin.sym} 4900 -620 0 0 {name=p5 lab=le_n}
-C {devices/opin.sym} 5860 -500 0 0 {name=p6 lab=pc_n}
-C {devices/opin.sym} 7300 -470 0 0 {name=p7 lab=wl_en}
-C {devices/opin.sym} 9700 -500 0 0 {name=p8 lab=rd_en}
-C {devices/opin.sym} 11620 -500 0 0 {name=p9 lab=wd_en}
-C {devices/iopin.sym} -260 -920 0 1 {name=p10 lab=vdd}
-C {devices/iopin.sym} -260 0 0 1 {name=p11 lab=vss}
+C {devices/ipin.sym} 13800 -1000 0 0 {name=p3 lab=en_l_n}
+C {devices/ipin.sym} 7560 -560 0 0 {name=p4 lab=we_l}
+C {devices/ipin.sym} 13800 -1040 0 0 {name=p5 lab=wm0_n}
+C {devices/ipin.sym} 13800 -1080 0 0 {name=p6 lab=wm1_n}
+C {devices/ipin.sym} 1820 -440 0 0 {name=p7 lab=rep}
+C {devices/opin.sym} 4900 -620 0 0 {name=p8 lab=le_n}
+C {devices/opin.sym} 5860 -500 0 0 {name=p9 lab=pc_n}
+C {devices/opin.sym} 7300 -470 0 0 {name=p10 lab=wl_en}
+C {devices/opin.sym} 9700 -500 0 0 {name=p11 lab=rd_en}
+C {devices/opin.sym} 11620 -500 0 0 {name=p12 lab=wd_en_lo}
+C {devices/opin.sym} 13540 -500 0 0 {name=p13 lab=wd_en_hi}
+C {devices/iopin.sym} -260 -920 0 1 {name=p14 lab=vdd}
+C {devices/iopin.sym} -260 0 0 1 {name=p15 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {clock pin load near 5 fF} 150 -326 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -680 0 0 {name=M2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -99,22 +103,22 @@ C {sky130_fd_pr/pfet_01v8.sym} 9600 -680 0 0 {name=M41 L=0.15 W=10.0 nf=1 mult=1
 T {32 gates and 80 um, 110 fF} 9750 -686 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 9600 -320 0 0 {name=M42 L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {32 gates and 80 um, 110 fF} 9750 -326 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 10080 -320 0 0 {name=M43 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 10080 -320 0 0 {name=M43 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {late wl_en on top of the stack} 10230 -326 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 10080 -200 0 0 {name=M44 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {stack of three drives 25 fF} 10230 -206 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 10080 -80 0 0 {name=M45 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {stack of three drives 25 fF} 10230 -86 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 10080 -680 0 0 {name=M46 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 10080 -200 0 0 {name=M44 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack of three drives 13 fF} 10230 -206 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10080 -80 0 0 {name=M45 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack of three drives 13 fF} 10230 -86 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10080 -680 0 0 {name=M46 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {release edge, not timed} 10230 -686 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 10560 -680 0 0 {name=M47 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 10560 -680 0 0 {name=M47 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {release edge, not timed} 10710 -686 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 11040 -680 0 0 {name=M48 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 11040 -680 0 0 {name=M48 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {release edge, not timed} 11190 -686 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 11520 -680 0 0 {name=M49 L=0.15 W=10.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {32 gates and 80 um, 110 fF} 11670 -686 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 11520 -320 0 0 {name=M50 L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {32 gates and 80 um, 110 fF} 11670 -326 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 11520 -680 0 0 {name=M49 L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one byte: 16 row drivers, 8 write drivers and 80 um} 11670 -686 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 11520 -320 0 0 {name=M50 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one byte: 16 row drivers, 8 write drivers and 80 um} 11670 -326 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 980 -740 0 0 {name=l1 sig_type=std_logic lab=det_src}
 C {devices/lab_wire.sym} 2900 -260 0 1 {name=l2 sig_type=std_logic lab=det_en_s}
 C {devices/lab_wire.sym} 4340 -260 0 1 {name=l3 sig_type=std_logic lab=le_s}
@@ -122,8 +126,8 @@ C {devices/lab_wire.sym} 5300 -260 0 1 {name=l4 sig_type=std_logic lab=pc_s}
 C {devices/lab_wire.sym} 6260 -260 0 1 {name=l5 sig_type=std_logic lab=wl_s}
 C {devices/lab_wire.sym} 8180 -260 0 1 {name=l6 sig_type=std_logic lab=rd_s1}
 C {devices/lab_wire.sym} 8180 -140 0 1 {name=l7 sig_type=std_logic lab=rd_s2}
-C {devices/lab_wire.sym} 10100 -260 0 1 {name=l8 sig_type=std_logic lab=wd_s1}
-C {devices/lab_wire.sym} 10100 -140 0 1 {name=l9 sig_type=std_logic lab=wd_s2}
+C {devices/lab_wire.sym} 10100 -260 0 1 {name=l8 sig_type=std_logic lab=wd_lo_s1}
+C {devices/lab_wire.sym} 10100 -140 0 1 {name=l9 sig_type=std_logic lab=wd_lo_s2}
 C {devices/lab_wire.sym} 1480 -560 0 0 {name=l10 sig_type=std_logic lab=clk_n}
 C {devices/lab_wire.sym} 1480 -590 0 0 {name=l11 sig_type=std_logic lab=clkb}
 C {devices/lab_wire.sym} 1480 -620 0 0 {name=l12 sig_type=std_logic lab=det_en_n}
@@ -134,7 +138,78 @@ C {devices/lab_wire.sym} 4830 -500 0 0 {name=l16 sig_type=std_logic lab=wl_off}
 C {devices/lab_wire.sym} 7000 -590 0 0 {name=l17 sig_type=std_logic lab=wl_en_n}
 C {devices/lab_wire.sym} 8670 -500 0 0 {name=l18 sig_type=std_logic lab=we_n}
 C {devices/lab_wire.sym} 9400 -620 0 0 {name=l19 sig_type=std_logic lab=rd_en_n}
-C {devices/lab_wire.sym} 11320 -620 0 0 {name=l20 sig_type=std_logic lab=wd_en_n}
+C {devices/lab_wire.sym} 11320 -620 0 0 {name=l20 sig_type=std_logic lab=wd_en_lo_n}
+C {sky130_fd_pr/nfet_01v8.sym} 12000 -320 0 0 {name=M51 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {late wl_en on top of the stack} 12150 -326 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 12000 -200 0 0 {name=M52 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack of three drives 13 fF} 12150 -206 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 12000 -80 0 0 {name=M53 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack of three drives 13 fF} 12150 -86 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 12000 -680 0 0 {name=M54 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {release edge, not timed} 12150 -686 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 12480 -680 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {release edge, not timed} 12630 -686 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 12960 -680 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {release edge, not timed} 13110 -686 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 13440 -680 0 0 {name=M57 L=0.15 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one byte: 16 row drivers, 8 write drivers and 80 um} 13590 -686 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 13440 -320 0 0 {name=M58 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one byte: 16 row drivers, 8 write drivers and 80 um} 13590 -326 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 12020 -260 0 1 {name=l_hi_s1 sig_type=std_logic lab=wd_hi_s1}
+C {devices/lab_wire.sym} 12020 -140 0 1 {name=l_hi_s2 sig_type=std_logic lab=wd_hi_s2}
+C {devices/lab_wire.sym} 13240 -620 0 0 {name=l_hi_n sig_type=std_logic lab=wd_en_hi_n}
+C {devices/lab_pin.sym} 10040 -590 0 0 {name=l_wen_lo sig_type=std_logic lab=wen_lo}
+C {devices/lab_pin.sym} 11960 -590 0 0 {name=l_wen_hi sig_type=std_logic lab=wen_hi}
+C {devices/lab_pin.sym} 11940 -560 0 0 {name=l_we_hi sig_type=std_logic lab=we_l}
+C {devices/lab_pin.sym} 11980 -530 0 0 {name=l_wl_en_hi sig_type=std_logic lab=wl_en}
+C {sky130_fd_pr/pfet_01v8.sym} 14000 -800 0 0 {name=M59 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one nand3 input, settles in the setup time} 14150 -806 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 13980 -800 0 0 {name=l_nor1 sig_type=std_logic lab=en_l_n}
+C {devices/lab_pin.sym} 14020 -830 0 0 {name=l_nor2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 14020 -770 0 0 {name=l_nor3 sig_type=std_logic lab=wen_lo_p}
+C {devices/lab_pin.sym} 14020 -800 0 0 {name=l_nor4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 14000 -680 0 0 {name=M60 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one nand3 input, settles in the setup time} 14150 -686 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 13980 -680 0 0 {name=l_nor5 sig_type=std_logic lab=wm0_n}
+C {devices/lab_pin.sym} 14020 -710 0 0 {name=l_nor6 sig_type=std_logic lab=wen_lo_p}
+C {devices/lab_pin.sym} 14020 -650 0 0 {name=l_nor7 sig_type=std_logic lab=wen_lo}
+C {devices/lab_pin.sym} 14020 -680 0 0 {name=l_nor8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 14000 -320 0 0 {name=M61 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one nand3 input} 14150 -326 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 13980 -320 0 0 {name=l_nor9 sig_type=std_logic lab=en_l_n}
+C {devices/lab_pin.sym} 14020 -350 0 0 {name=l_nor10 sig_type=std_logic lab=wen_lo}
+C {devices/lab_pin.sym} 14020 -290 0 0 {name=l_nor11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 14020 -320 0 0 {name=l_nor12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 14480 -320 0 0 {name=M62 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one nand3 input} 14630 -326 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 14460 -320 0 0 {name=l_nor13 sig_type=std_logic lab=wm0_n}
+C {devices/lab_pin.sym} 14500 -350 0 0 {name=l_nor14 sig_type=std_logic lab=wen_lo}
+C {devices/lab_pin.sym} 14500 -290 0 0 {name=l_nor15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 14500 -320 0 0 {name=l_nor16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 15000 -800 0 0 {name=M63 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one nand3 input, settles in the setup time} 15150 -806 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 14980 -800 0 0 {name=l_nor17 sig_type=std_logic lab=en_l_n}
+C {devices/lab_pin.sym} 15020 -830 0 0 {name=l_nor18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 15020 -770 0 0 {name=l_nor19 sig_type=std_logic lab=wen_hi_p}
+C {devices/lab_pin.sym} 15020 -800 0 0 {name=l_nor20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 15000 -680 0 0 {name=M64 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one nand3 input, settles in the setup time} 15150 -686 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 14980 -680 0 0 {name=l_nor21 sig_type=std_logic lab=wm1_n}
+C {devices/lab_pin.sym} 15020 -710 0 0 {name=l_nor22 sig_type=std_logic lab=wen_hi_p}
+C {devices/lab_pin.sym} 15020 -650 0 0 {name=l_nor23 sig_type=std_logic lab=wen_hi}
+C {devices/lab_pin.sym} 15020 -680 0 0 {name=l_nor24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 15000 -320 0 0 {name=M65 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one nand3 input} 15150 -326 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 14980 -320 0 0 {name=l_nor25 sig_type=std_logic lab=en_l_n}
+C {devices/lab_pin.sym} 15020 -350 0 0 {name=l_nor26 sig_type=std_logic lab=wen_hi}
+C {devices/lab_pin.sym} 15020 -290 0 0 {name=l_nor27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 15020 -320 0 0 {name=l_nor28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 15480 -320 0 0 {name=M66 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one nand3 input} 15630 -326 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 15460 -320 0 0 {name=l_nor29 sig_type=std_logic lab=wm1_n}
+C {devices/lab_pin.sym} 15500 -350 0 0 {name=l_nor30 sig_type=std_logic lab=wen_hi}
+C {devices/lab_pin.sym} 15500 -290 0 0 {name=l_nor31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 15500 -320 0 0 {name=l_nor32 sig_type=std_logic lab=vss}
 N -260 -920 20 -920 {lab=vdd}
 N 20 -920 130 -920 {lab=vdd}
 N 130 -920 500 -920 {lab=vdd}
@@ -463,22 +538,22 @@ N 10100 -80 10210 -80 {lab=vss}
 N 10210 -320 10210 -200 {lab=vss}
 N 10210 -200 10210 -80 {lab=vss}
 N 10210 -80 10210 0 {lab=vss}
-N 10100 -290 10100 -260 {lab=wd_s1}
-N 10100 -260 10100 -230 {lab=wd_s1}
-N 10100 -170 10100 -140 {lab=wd_s2}
-N 10100 -140 10100 -110 {lab=wd_s2}
+N 10100 -290 10100 -260 {lab=wd_lo_s1}
+N 10100 -260 10100 -230 {lab=wd_lo_s1}
+N 10100 -170 10100 -140 {lab=wd_lo_s2}
+N 10100 -140 10100 -110 {lab=wd_lo_s2}
 N 10060 -680 10060 -530 {lab=wl_en}
 N 10060 -530 10060 -320 {lab=wl_en}
-N 10100 -650 10100 -620 {lab=wd_en_n}
-N 10100 -620 10100 -350 {lab=wd_en_n}
-N 10580 -650 10580 -620 {lab=wd_en_n}
-N 10520 -590 10520 -680 {lab=en_l}
-N 10520 -680 10540 -680 {lab=en_l}
-N 11060 -650 11060 -620 {lab=wd_en_n}
+N 10100 -650 10100 -620 {lab=wd_en_lo_n}
+N 10100 -620 10100 -350 {lab=wd_en_lo_n}
+N 10580 -650 10580 -620 {lab=wd_en_lo_n}
+N 10520 -590 10520 -680 {lab=wen_lo}
+N 10520 -680 10540 -680 {lab=wen_lo}
+N 11060 -650 11060 -620 {lab=wd_en_lo_n}
 N 11000 -560 11000 -680 {lab=we_l}
 N 11000 -680 11020 -680 {lab=we_l}
-N 10040 -590 10040 -200 {lab=en_l}
-N 10040 -200 10060 -200 {lab=en_l}
+N 10040 -590 10040 -200 {lab=wen_lo}
+N 10040 -200 10060 -200 {lab=wen_lo}
 N 10020 -560 10020 -80 {lab=we_l}
 N 10020 -80 10060 -80 {lab=we_l}
 N 11540 -710 11540 -920 {lab=vdd}
@@ -487,10 +562,10 @@ N 11540 -680 11650 -680 {lab=vdd}
 N 11650 -920 11650 -680 {lab=vdd}
 N 11540 -320 11650 -320 {lab=vss}
 N 11650 -320 11650 0 {lab=vss}
-N 11500 -680 11500 -620 {lab=wd_en_n}
-N 11500 -620 11500 -320 {lab=wd_en_n}
-N 11540 -650 11540 -500 {lab=wd_en}
-N 11540 -500 11540 -350 {lab=wd_en}
+N 11500 -680 11500 -620 {lab=wd_en_lo_n}
+N 11500 -620 11500 -320 {lab=wd_en_lo_n}
+N 11540 -650 11540 -500 {lab=wd_en_lo}
+N 11540 -500 11540 -350 {lab=wd_en_lo}
 N 900 -620 1480 -620 {lab=det_en_n}
 N 1480 -620 2900 -620 {lab=det_en_n}
 N 2900 -620 3380 -620 {lab=det_en_n}
@@ -503,10 +578,10 @@ N 8180 -620 8660 -620 {lab=rd_en_n}
 N 8660 -620 9140 -620 {lab=rd_en_n}
 N 9140 -620 9400 -620 {lab=rd_en_n}
 N 9400 -620 9580 -620 {lab=rd_en_n}
-N 10100 -620 10580 -620 {lab=wd_en_n}
-N 10580 -620 11060 -620 {lab=wd_en_n}
-N 11060 -620 11320 -620 {lab=wd_en_n}
-N 11320 -620 11500 -620 {lab=wd_en_n}
+N 10100 -620 10580 -620 {lab=wd_en_lo_n}
+N 10580 -620 11060 -620 {lab=wd_en_lo_n}
+N 11060 -620 11320 -620 {lab=wd_en_lo_n}
+N 11320 -620 11500 -620 {lab=wd_en_lo_n}
 N 500 -590 1480 -590 {lab=clkb}
 N 1480 -590 2860 -590 {lab=clkb}
 N 2860 -590 4280 -590 {lab=clkb}
@@ -518,8 +593,7 @@ N 6740 -590 7000 -590 {lab=wl_en_n}
 N 7000 -590 7180 -590 {lab=wl_en_n}
 N 8040 -590 8120 -590 {lab=en_l}
 N 8120 -590 8600 -590 {lab=en_l}
-N 8600 -590 10040 -590 {lab=en_l}
-N 10040 -590 10520 -590 {lab=en_l}
+N 10040 -590 10520 -590 {lab=wen_lo}
 N 20 -560 460 -560 {lab=clk_n}
 N 460 -560 1480 -560 {lab=clk_n}
 N 1480 -560 6200 -560 {lab=clk_n}
@@ -549,4 +623,67 @@ N 1940 -470 2380 -470 {lab=det}
 N -120 -530 -20 -530 {lab=clk}
 N 1820 -440 1900 -440 {lab=rep}
 N 9620 -500 9700 -500 {lab=rd_en}
-N 11540 -500 11620 -500 {lab=wd_en}
+N 11540 -500 11620 -500 {lab=wd_en_lo}
+N 12020 -920 12130 -920 {lab=vdd}
+N 12130 -920 12500 -920 {lab=vdd}
+N 12500 -920 12610 -920 {lab=vdd}
+N 12610 -920 12980 -920 {lab=vdd}
+N 12980 -920 13090 -920 {lab=vdd}
+N 13090 -920 13460 -920 {lab=vdd}
+N 13460 -920 13570 -920 {lab=vdd}
+N 12020 0 12130 0 {lab=vss}
+N 12130 0 13460 0 {lab=vss}
+N 13460 0 13570 0 {lab=vss}
+N 12020 -710 12020 -920 {lab=vdd}
+N 12500 -710 12500 -920 {lab=vdd}
+N 12980 -710 12980 -920 {lab=vdd}
+N 12020 -50 12020 0 {lab=vss}
+N 12020 -680 12130 -680 {lab=vdd}
+N 12130 -920 12130 -680 {lab=vdd}
+N 12500 -680 12610 -680 {lab=vdd}
+N 12610 -920 12610 -680 {lab=vdd}
+N 12980 -680 13090 -680 {lab=vdd}
+N 13090 -920 13090 -680 {lab=vdd}
+N 12020 -320 12130 -320 {lab=vss}
+N 12020 -200 12130 -200 {lab=vss}
+N 12020 -80 12130 -80 {lab=vss}
+N 12130 -320 12130 -200 {lab=vss}
+N 12130 -200 12130 -80 {lab=vss}
+N 12130 -80 12130 0 {lab=vss}
+N 12020 -290 12020 -260 {lab=wd_hi_s1}
+N 12020 -260 12020 -230 {lab=wd_hi_s1}
+N 12020 -170 12020 -140 {lab=wd_hi_s2}
+N 12020 -140 12020 -110 {lab=wd_hi_s2}
+N 11980 -680 11980 -530 {lab=wl_en}
+N 11980 -530 11980 -320 {lab=wl_en}
+N 12020 -650 12020 -620 {lab=wd_en_hi_n}
+N 12020 -620 12020 -350 {lab=wd_en_hi_n}
+N 12500 -650 12500 -620 {lab=wd_en_hi_n}
+N 12440 -590 12440 -680 {lab=wen_hi}
+N 12440 -680 12460 -680 {lab=wen_hi}
+N 12980 -650 12980 -620 {lab=wd_en_hi_n}
+N 12920 -560 12920 -680 {lab=we_l}
+N 12920 -680 12940 -680 {lab=we_l}
+N 11960 -590 11960 -200 {lab=wen_hi}
+N 11960 -200 11980 -200 {lab=wen_hi}
+N 11940 -560 11940 -80 {lab=we_l}
+N 11940 -80 11980 -80 {lab=we_l}
+N 13460 -710 13460 -920 {lab=vdd}
+N 13460 -290 13460 0 {lab=vss}
+N 13460 -680 13570 -680 {lab=vdd}
+N 13570 -920 13570 -680 {lab=vdd}
+N 13460 -320 13570 -320 {lab=vss}
+N 13570 -320 13570 0 {lab=vss}
+N 13420 -680 13420 -620 {lab=wd_en_hi_n}
+N 13420 -620 13420 -320 {lab=wd_en_hi_n}
+N 13460 -650 13460 -500 {lab=wd_en_hi}
+N 13460 -500 13460 -350 {lab=wd_en_hi}
+N 12020 -620 12500 -620 {lab=wd_en_hi_n}
+N 12500 -620 12980 -620 {lab=wd_en_hi_n}
+N 12980 -620 13240 -620 {lab=wd_en_hi_n}
+N 13240 -620 13420 -620 {lab=wd_en_hi_n}
+N 11960 -590 12440 -590 {lab=wen_hi}
+N 11940 -560 12920 -560 {lab=we_l}
+N 13460 -500 13540 -500 {lab=wd_en_hi}
+N 11650 -920 12020 -920 {lab=vdd}
+N 11650 0 12020 0 {lab=vss}

@@ -13,6 +13,7 @@ BITS = 16
 # so that no access fires, and its latch is the address latches' cell on
 # the same line
 LATCHES = {"we": "xp.we_l"}
+LATCHES.update({f"wmask{bit}": f"xp.xdecoder.wm{bit}_l" for bit in range(2)})
 LATCHES.update({f"addr{bit}": f"xp.xdecoder.a{bit}" for bit in range(4)})
 LATCHES.update({f"din{bit}": f"xp.xcolumn.d{bit}" for bit in range(BITS)})
 

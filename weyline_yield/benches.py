@@ -199,7 +199,7 @@ def trip_deck(name, header, netlist, supply):
 
 def read_wordline(enable):
     """The row driver of a selected row, fired by enable, and its drawn read wordline."""
-    return [f"xrow 0 0 {enable} 0 rwl_drive row_wwl vdd 0 {ROW_DRIVER}",
+    return [f"xrow 0 0 {enable} 0 0 rwl_drive row_wwl_lo row_wwl_hi vdd 0 {ROW_DRIVER}",
             f"rrwl1 rwl_drive rwl_mid {RWL_WIRE_OHM[0]}",
             f"rrwl2 rwl_mid rwl {RWL_WIRE_OHM[1]}",
             f"crwl1 rwl_drive 0 {RWL_WIRE_FF[0]}f",

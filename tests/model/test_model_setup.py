@@ -51,10 +51,10 @@ def test_periphery_is_the_macro_without_its_array():
     head = cards[0].split()
     assert head[:2] == [".subckt", netlists.PERIPHERY]
     assert head[2:2 + len(ports)] == ports
-    assert "rbl15" in head and "wwl0" in head and head.count("vdd") == 1
+    assert "rbl15" in head and "wwl_lo0" in head and "wwl_hi15" in head and head.count("vdd") == 1
     assert not any(card.split()[-1] == "weyline_array" for card in cards)
     assert any(card.startswith("xcontrol ") for card in cards)
-    assert array_nodes[-2:] == ["vdd", "vss"] and len(array_nodes) == 16 * 5 + 2
+    assert array_nodes[-2:] == ["vdd", "vss"] and len(array_nodes) == 16 * 6 + 2
 
 
 def test_periphery_needs_one_array():
