@@ -542,3 +542,59 @@ run.
      - ``checkerboard`` at every corner, which reads each word right after
        a write to another, and rw50's supply round, in which every write
        flips its whole word.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's part beyond the specification (byte writes, the drawn macro,
+timing views, integration and the model over supply) was read with
+concrete cases before it was built. Item 44 and the note under item 47
+are those of the design review of the architecture, in its review of the
+plan beyond the specification. Items 45 and 46 (the Liberty check and
+the model over supply) belong to the timing views, and item 47 itself
+(the supply pins' names) to the drawn macro, so they are taken up with
+those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 44
+     - A bench of its own for the four masks over all 16 rows needs about
+       144 cycles, 42 CPU minutes at four corners, which the budget
+       cannot carry.
+     - serious
+     - byte_write writes the four masks over known words in rows 15 and
+       0 and reads each word back whole, in 11 cycles at 20 ns. Its first
+       write, of the high byte alone, follows an idle with both write
+       bitlines of every column high, and the next two find the disabled
+       byte's bitlines holding the inverse of what its row stores. Timed
+       on the extraction first, it took 79 s at tt. end_of_write gained
+       a high-byte write and a read in place of its second whole-word
+       write.
+     - ``byte_write`` at every corner (row ``byte_write``), and
+       ``end_of_write`` (rows ``end_of_write_high_byte_precharge`` and
+       ``end_of_write_high_byte_latch``); the cost of both is in the
+       README's run times.
+   * - 47, note
+     - After the split RWL carries more load than either half of the
+       write wordline (26.0 fF of wire and 16 read-select gates of
+       1.0/0.3 um, against 12.3 and 17.5 fF and 16 access gates of
+       0.55/0.3 um), so a replica loaded like a write wordline would no
+       longer wait for the last wordline to fall.
+     - serious
+     - The replica row fires its RWL every cycle into the drawn RWL's
+       wire (26.2 fF, the heaviest row's) and 16 read-select gates, and
+       both write wordline halves are driven harder than RWL for their
+       load (1.3 and 1.5 um pull-downs against RWL's 2.1 um for about
+       twice the load), so RWL falls last in every cycle.
+     - ``end_of_write`` at every corner and with 10 mismatch samples at
+       ff, which now times a whole-word write, a write of the high byte
+       alone and a read (rows ``end_of_write_precharge``,
+       ``end_of_write_latch``, their mismatch rows and the two
+       high-byte rows).

@@ -177,6 +177,8 @@ def block_deck(setup, trip, keeper, times, level_paths, array_nodes, ports):
     inputs = {
         "en": [(0.0, "{vdd}"), (rise1 + LAUNCH, "0"), (rise2 + LAUNCH, "{vdd}")],
         "we": [(0.0, "0"), (rise2 + LAUNCH, "{vdd}")],
+        "wmask0": [(0.0, "{vdd}")],
+        "wmask1": [(0.0, "{vdd}")],
     }
     for bit in range(4):
         inputs[f"addr{bit}"] = [(0.0, level((ROW >> bit) & 1))]
