@@ -127,3 +127,32 @@ comes at ff (26.2) and the lowest hold at fs (485 mV), and both hold with
 wide margin over every crossing above. The leakage row is judged at ff,
 1.8 V, 70 C, where the specification names it, and no crossing came near
 it.
+
+Byte writes
+-----------
+
+The byte_write bench was added later and was run once at each crossing,
+on the circuit of commit 8a564de (the split write wordline, the byte
+enables and the replica on RWL), with the same command and
+``byte_write`` as its only bench, each run with its own ``--out`` folder.
+It read every one of its 80 bits right at all five crossings: the masks
+10, 01, 00 and 11 written over known words, the first after an idle with
+both write bitlines of every column high. No other bench was run again
+at the crossings for this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Figure
+     - ss, 1.2 V, 70 C
+     - sf, 1.2 V, 70 C
+     - fs, 1.2 V, 0 C
+     - ff, 1.2 V, 70 C
+     - ff, 1.8 V, 0 C
+   * - byte_write bits_correct (of 80)
+     - 80
+     - 80
+     - 80
+     - 80
+     - 80

@@ -80,6 +80,10 @@ Ports
    * - we
      - in
      - 1 writes the addressed word, 0 reads it
+   * - wmask[1:0]
+     - in
+     - byte enables of a write: wmask[0] for din[7:0], wmask[1] for
+       din[15:8]; ignored in a read
    * - addr[3:0]
      - in
      - word address
@@ -104,15 +108,18 @@ Operation
 While clk is high, the read bitlines are precharged to vdd and the input
 latches are open. At the falling edge the latches close, precharge stops,
 and the decoder raises the selected wordline. In a write cycle the write
-drivers of all sixteen columns pull one write bitline of each pair low
-before the write wordline (WWL) rises, so the whole word is written. In a
+drivers of each enabled byte pull one write bitline of each pair low
+before that byte's write wordline (WWL) rises, so the enabled bytes are
+written. In a
 read cycle the read wordline (RWL) rises, each cell that stores 1
 discharges its read bitline through its read buffer, the skewed inverter
 trips, and the open output latch passes the value to dout. At the rising
 edge the wordlines fall. A replica row, built from the gates of a real row
-and loaded like a write wordline, holds precharge and the input latches off
+and loaded like a read wordline, holds precharge and the input latches off
 until it has seen its own wordline fall, so no address or we change can
-reach a row that is still selected.
+reach a row that is still selected. RWL is the slowest of a row's
+wordlines to fall, because both halves of the write wordline are driven
+harder for their load.
 
 A cycle with en low fires no wordline and leaves dout as it was. dout also
 holds its value through write cycles. The write bitlines have no
@@ -127,9 +134,10 @@ write_after_idle).
 
    clk      ‾‾‾‾‾‾‾‾‾‾\________________/‾‾‾‾‾‾‾‾‾‾
    en, we   ==X=== valid =======X===============     captured at the falling edge
+   wmask    ==X=== valid =======X===============
    addr     ==X=== valid =======X===============
    din      ==X=== valid =======X===============
-   WWL      ___________/‾‾‾‾‾‾‾‾‾‾‾\____________     selected row only
+   WWL      ___________/‾‾‾‾‾‾‾‾‾‾‾\____________     selected row, enabled bytes only
    dout     ====================================     held
 
    read cycle
@@ -142,6 +150,61 @@ write_after_idle).
    dout     ==== old ====XXXXXXX==== new =======     valid from the read access time
                          |      |
                  output hold    read access
+
+Byte writes
+~~~~~~~~~~~
+
+A write takes only the bytes whose enable is high. Each row's write
+wordline is split at the byte boundary: wwl_lo serves columns 0 to 7 and
+wwl_hi columns 8 to 15, each from its own driver in the row decoder, and
+each byte's write drivers have their own enable. Both are gated by the
+byte's enable as latched at the falling edge. A disabled byte sees neither
+its write wordline nor its write drivers, so its cells are not
+half-selected and its write bitlines stay as they were. A write with both
+enables low is an idle cycle. The byte is not masked by holding both of its
+write bitlines high, because the 6T core is sized for writing alone and has
+no read stability with its wordline high and both bitlines high. In the
+drawn array wwl_lo is the row's metal1 wordline over the low byte, and
+wwl_hi crosses the low byte in metal3, above wwl_lo, and drops to the
+metal1 segment of the high byte at column 8.
+
+.. list-table:: Byte writes (extracted)
+   :header-rows: 1
+   :widths: 44 16 16 24
+
+   * - Figure
+     - Limit
+     - Value
+     - Where
+   * - bits right, the masks 10, 01, 00 and 11 each written over a known
+       word and read back whole (byte_write)
+     - 80 (project row)
+     - BYTE_BITS
+     - every corner
+   * - the same at the five crossings of doc/crossings.rst
+     - 80
+     - 80
+     - one run at each crossing
+   * - wwl_hi below 0.1 vdd before precharge starts, in a write of the
+       high byte alone (end_of_write_high_byte_precharge)
+     - 0 ns (project row)
+     - HIGH_PC
+     - ff, 1.8 V, 70 C, worst of 10 mismatch samples
+   * - wwl_hi below 0.1 vdd before the input latches reopen
+       (end_of_write_high_byte_latch)
+     - 0 ns (project row)
+     - HIGH_LATCH
+     - ff, 1.8 V, 70 C, worst of 10 mismatch samples
+
+byte_write writes the far row's high byte alone right after an idle with
+both write bitlines of every column high, so the disabled low byte, under
+the metal3 of wwl_hi, would lose its word to any pulse on wwl_lo. The
+writes that follow find the disabled byte's write bitlines holding the
+inverse of what its row stores. Every word is read back whole. In a copy
+whose control wired the high byte's write enable to the low byte's, the
+bench stopped at tt on its own check that the first write had set the
+high byte's bitlines, and with that check let through it read 48 of its
+80 bits right.
 
 Timing
 ------

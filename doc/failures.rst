@@ -279,6 +279,20 @@ from 0.2665 and 0.2821 ns to 0.2665 and 0.2822 ns (``signoff sim`` runs,
      - read_margin_ns 0.601709
      - 10 ps
      - 0.601682
+   * - end_of_write (byte writes: a whole-word write, a high-byte write
+       and a read; ngspice run of the CI deck of 8a564de)
+     - ff
+     - 1.6 ns
+     - pc_gap_ns 0.28877, high_pc_gap_ns 0.30558, latch gaps 0.30796 and
+       0.32268
+     - 0.8 ns
+     - 0.29072, 0.30572, 0.3081 and 0.32289
+   * - byte_write (ngspice runs of the crossing decks of 8a564de)
+     - ff, 1.8 V, 0 C and ss, 1.2 V, 70 C
+     - 2 ns
+     - bits_correct 80 and 80
+     - 1 ns
+     - 80 and 80
 
 The end_of_write gaps are a quarter of a nanosecond, and with the default
 tolerances they still moved by 4 to 7% between bounds of 50 and 25 ps, so
@@ -740,3 +754,13 @@ macro: checkerboard 27.6, read_access 22.9, factorial 13.2, end_of_write
 9ebd58e. The last CI run, on a clean clone at b7c1e8c with only its own
 runs on the machine, took 132.4 (131.1 for the macro) with the same
 figures again.
+
+Model block runs with the byte enables left floating
+----------------------------------------------------
+
+Once the macro took wmask0 and wmask1, the model bench's block run drove
+every input of the periphery but those two, so the gates of their
+latches floated. ngspice's operating point found a singular matrix at a
+cell node, gmin and source stepping failed, and the bench stopped at tt
+with no figure. The block run now drives both enables high, and the
+stimulus parser refuses a transistor stimulus that lacks either of them.

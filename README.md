@@ -14,20 +14,24 @@ latches close, precharge stops and the selected wordline fires: WWL for a
 write, with the cross-coupled write drivers on both write bitlines of every
 column, or RWL for a read, where a cell that stores 1 pulls its read
 bitline down through the read buffer and a skewed inverter senses the fall.
-A replica row, built from the gates of a real row and loaded like a write
-wordline, holds precharge and the latches off until every wordline is
-down.
+Two byte enables choose the bytes that a write takes: each row's write
+wordline is split at the byte boundary into wwl_lo and wwl_hi, each with
+its own driver, and each byte's write drivers have their own enable. A
+replica row, built from the gates of a real row and loaded like a read
+wordline, the slowest of a row's wordlines to fall, holds precharge and
+the latches off until every wordline is down.
 
 ```
-            clk  en  we  addr[3:0]                 din[15:0]
-             |    |   |      |                         |
-        +---------+   |  +-----------+        +--------------------+
-        | control |---+--| latches   |        | latches, write     |
-        | replica |      | predecode |        | drivers, precharge |
-        +---------+      +-----------+        +--------------------+
+            clk  en  we  wmask[1:0]  addr[3:0]     din[15:0]
+             |    |   |      |          |              |
+        +---------+   |  +-----------------+  +--------------------+
+        | control |---+--| latches         |  | latches, write     |
+        | replica |      | predecode       |  | drivers, precharge |
+        +---------+      +-----------------+  +--------------------+
           pc_n, le_n,      | 16 row drivers           | wbl, wblb (16 pairs)
-          wl_en, rd_en,    |   rwl[15:0] wwl[15:0]    |
-          wd_en            |                          |
+          wl_en, rd_en,    |   rwl[15:0]              |
+          wd_en_lo,        |   wwl_lo[15:0]           |
+          wd_en_hi         |   wwl_hi[15:0]           |
                            +------> 16 x 16 array <---+
                                         | rbl (16)
                               keeper, skewed inverter,
@@ -41,12 +45,14 @@ down.
 | clk | in | high: precharge and input latches open; low: access |
 | en | in | access enable; low keeps every wordline off and dout held |
 | we | in | 1 writes, 0 reads |
+| wmask[1:0] | in | byte enables of a write, wmask[0] for din[7:0] and wmask[1] for din[15:8]; ignored in a read |
 | addr[3:0] | in | word address (addr0 to addr3 in the netlist) |
 | din[15:0] | in | write data |
 | dout[15:0] | out | read data, valid after the read access time and held through write and idle cycles |
 | vdd, vss | supply | 1.2 V to 1.8 V |
 
-en, we, addr and din are captured at the falling clock edge. A 1 read
+en, we, wmask, addr and din are captured at the falling clock edge. A
+write with both byte enables low is an idle cycle. A 1 read
 after a 1 drives dout low for a moment before the read bitline falls,
 because the output latch opens first.
 
@@ -65,7 +71,12 @@ shares its vss contact with the next column. The bitlines run vertically in
 metal2 in the order vss, wbl, wblb, rbl, vss, so a vss line lies between
 any two read bitlines, and the wordlines and rails run horizontally in
 metal1, the read wordline below the write wordline, away from the stored
-nodes' upper contacts.
+nodes' upper contacts. The metal1 write wordline of each row is cut between
+columns 7 and 8 and serves the low byte as wwl_lo. wwl_hi runs in metal3
+over the low byte, directly above wwl_lo, and drops through a via stack to
+the high byte's metal1 segment at column 8, between its vss line and
+wbl8. Each row's wwl_lo and rwl pins are in metal1 and its wwl_hi pin in
+metal3, all on the left edge.
 
 | Figure | Value |
 |---|---|
