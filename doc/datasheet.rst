@@ -519,25 +519,30 @@ is compared with the expected one in the cycle after.
    * - fail
      - out
      - high from the first read that differed from its expected word, until the next start
-   * - en, we, addr[3:0], din[15:0]
+   * - en, we, wmask[1:0], addr[3:0], din[15:0]
      - out
      - to the macro's inputs
    * - dout[15:0]
      - in
      - from the macro's dout
 
-Each test runs March C- over the sixteen words,
+Each test runs March C- over the sixteen words with both byte enables
+high, and then a byte element,
 
 .. code-block:: text
 
-   up (w D); up (r D, w ~D); up (r ~D, w D); down (r D, w ~D); down (r ~D, w D); up (r D)
+   up (w D); up (r D, w ~D); up (r ~D, w D); down (r D, w ~D); down (r ~D, w D); up (r D);
+   up (w ~D to the high byte, r; w ~D to the low byte, r ~D)
 
 once for each data background D of 0000, 5555, 3333, 0f0f and 00ff (hex).
 Any two bits of a word take opposite values in at least one background,
 so coupling faults between bits of one word are reached as well as stuck
-bits, transitions and address faults. A test takes 800 macro cycles, and
-done rises 802 rising edges after the edge that takes start (16.04 us at
-50 MHz).
+bits, transitions and address faults. In the byte element each byte is
+written alone while din carries the inverse of what the other byte
+holds, so a byte enable stuck at 0 leaves its own byte unwritten and one
+stuck at 1 overwrites the byte it should spare, and the read that follows
+sees either. A test takes 1120 macro cycles, and done rises 1122 rising
+edges after the edge that takes start (22.44 us at 50 MHz).
 
 .. list-table:: Self-test figures
    :header-rows: 1
@@ -546,7 +551,7 @@ done rises 802 rising edges after the edge that takes start (16.04 us at
    * - Figure
      - Value
      - Run
-   * - verdicts wrong, good memory and five faulty memories
+   * - verdicts wrong, good memory and nine faulty memories
      - 0
      - bist bench around the model at tt
    * - outputs unknown after reset
@@ -571,10 +576,12 @@ bit 11 of word 6 storing what is written to bit 3 (which only the 00ff
 background tells apart), address 13 reaching word 5, bit 13 of word 10
 unable to rise (a transition fault), and bit 15 of word 4 falling setting
 bit 15 of word 12 (a coupling between words, which only the final read
-after the down elements sees). Each must be flagged and the good memory
-must pass. The project's tests run the bench on two weaker sequencers, one
-with elements 3 and 4 ascending and one with the final read dropped, and
-expect it to fail both (tests/bist).
+after the down elements sees), and four memories whose byte enable is
+stuck, each byte at 0 and at 1. Each must be flagged and the good memory
+must pass. The project's tests run the bench on three weaker sequencers,
+one with elements 3 and 4 ascending, one with the final read of March C-
+dropped and one whose byte element writes whole words, and expect it to
+fail all three (tests/bist).
 
 The stock OpenROAD flow times the sequencer at the kit's slowest Liberty
 (ss_n40C_1v28) and fastest (ff_n40C_1v95), and the flow script reads the
@@ -620,9 +627,10 @@ read of 0 takes t_access0 = t_clk_rd + t_latch. dout is unknown between
 the output hold time and the access time; a cycle too short for a read, a
 write or the precharge gives unknown data; and an input that moves inside
 the window from t_setup before the falling edge to t_hold after it leaves
-dout, or the words that a write may reach, unknown. The model stops on a
-missing parameter or on a vdd more than 1% from the supply that it was
-characterised at.
+dout, or the words that a write may reach, unknown. A write leaves a byte
+whose enable was low as it was, and makes a byte whose enable was unknown
+unknown. The model stops on a missing parameter or on a vdd more than 1%
+from the supply that it was characterised at.
 
 The model bench runs the whole extracted macro under the read_access
 stimulus, with a write of ones added, and times every term of the model on
