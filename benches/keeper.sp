@@ -5,13 +5,14 @@ weyline keeper against the read buffer and against leakage
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* read bitline in two pi sections, with the 12.72 fF that the extraction of the drawn
-* array gives an rbl and the resistance of its 56.6 um of metal2, 0.26 um wide
+* read bitline in two pi sections, with the 13.59 fF that the extraction of the drawn
+* array gives a low-byte rbl, the heaviest, and the resistance of its 56.6 um of
+* metal2, 0.26 um wide
 rwire1 rbl rbl_mid 13.6
 rwire2 rbl_mid rbl_far 13.6
-cwire1 rbl vss 3.18f
-cwire2 rbl_mid vss 6.36f
-cwire3 rbl_far vss 3.18f
+cwire1 rbl vss 3.40f
+cwire2 rbl_mid vss 6.80f
+cwire3 rbl_far vss 3.40f
 
 * rbl is held through 1 mOhm in the dc steps, and the resistor becomes 1e15 Ohm for the hold runs
 vforce rbl_force 0 dc 0

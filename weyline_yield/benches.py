@@ -6,9 +6,10 @@ PRECHARGE = "weyline_precharge"
 SENSE = "weyline_sense"
 ROW_DRIVER = "weyline_row_driver"
 
-# wire capacitance of a read bitline and a read wordline in the extraction of the drawn array
-RBL_WIRE_FF = 12.72
-RWL_WIRE_FF_DRAWN = 25.9
+# wire capacitance of the heaviest read bitline (a low-byte column, under the metal3 of the
+# wwl_hi lines) and the heaviest read wordline in the extraction of the drawn array
+RBL_WIRE_FF = 13.59
+RWL_WIRE_FF_DRAWN = 26.2
 LEAKING_CELLS = 15
 ROW_CELLS = 16
 # the drawn read wordline in two sections, with the row's cells at its far end

@@ -80,14 +80,14 @@ def test_read_margin_against_a_fall_found_by_hand(header, tmp_path):
         falls.append(crossing(time, bitline, trip) - crossing(time, wordline, SUPPLY / 2))
     assert margins == pytest.approx([benches.RBL_BUDGET - fall for fall in falls], abs=2e-12)
 
-    # rbl carries 27.1 fF (12.72 fF of wire, 3.6 fF of precharge, sense and the cell under test, and
+    # rbl carries 28.0 fF (13.59 fF of wire, 3.6 fF of precharge, sense and the cell under test, and
     # 0.7 fF from each of the 15 leaking cells, measured with a 10 uA sink), and the nominal cell sinks
-    # 45 uA at 1.2 V and 43 uA at the trip, so the 0.61 V fall takes 27.1 fF x 0.61 V / 44 uA = 0.38 ns
+    # 45 uA at 1.2 V and 43 uA at the trip, so the 0.61 V fall takes 28.0 fF x 0.61 V / 44 uA = 0.39 ns
     # at full current; rwl, from the row driver through its wire, takes about 0.24 ns from half the
     # supply to 0.9 of it, over which the read select is partly on, which adds about half of that, and
     # the keeper adds about 0.04 ns
-    assert falls[0] == pytest.approx(0.54e-9, rel=0.15)
-    assert margins[0] == pytest.approx(0.96e-9, abs=0.08e-9)
+    assert falls[0] == pytest.approx(0.55e-9, rel=0.15)
+    assert margins[0] == pytest.approx(0.95e-9, abs=0.08e-9)
     assert falls[1] > falls[0]
 
 
