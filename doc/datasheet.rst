@@ -18,7 +18,7 @@ it is low.
 
 Figures in this manual come from three kinds of run, and each says which.
 Unless a figure names another run, it comes from the sign-off run that CI
-made on a clean clone at b7c1e8c (named in the README's results):
+made on a clean clone at 362b8dd (named in the README's results):
 
 - extracted: ngspice on the macro whose 16 x 16 array is Magic's
   capacitance extraction of the drawn layout, inside schematic periphery;
@@ -179,7 +179,7 @@ metal1 segment of the high byte at column 8.
    * - bits right, the masks 10, 01, 00 and 11 each written over a known
        word and read back whole (byte_write)
      - 80 (project row)
-     - BYTE_BITS
+     - 80 at every corner
      - every corner
    * - the same at the five crossings of doc/crossings.rst
      - 80
@@ -188,12 +188,12 @@ metal1 segment of the high byte at column 8.
    * - wwl_hi below 0.1 vdd before precharge starts, in a write of the
        high byte alone (end_of_write_high_byte_precharge)
      - 0 ns (project row)
-     - HIGH_PC
+     - 0.271 ns
      - ff, 1.8 V, 70 C, worst of 10 mismatch samples
    * - wwl_hi below 0.1 vdd before the input latches reopen
        (end_of_write_high_byte_latch)
      - 0 ns (project row)
-     - HIGH_LATCH
+     - 0.290 ns
      - ff, 1.8 V, 70 C, worst of 10 mismatch samples
 
 byte_write writes the far row's high byte alone right after an idle with
@@ -228,26 +228,28 @@ of vdd/2 by the signal named.
      - 0.2 ns
      - ss, 1.2 V, 0 C and ff, 1.8 V, 70 C
      - extracted, input_hold
-   * - input window of the latches (setup before, hold after the edge)
-     - 0.125 ns setup, -0.076 ns hold at tt; 0.676 ns and -0.338 ns at
-       ss, 1.2 V, 70 C (sign-off run); 1.013 ns and -0.507 ns at ss,
-       1.2 V, 0 C (the shmoo's model bench run)
+   * - input window of the latches, wmask's included (setup before, hold
+       after the edge)
+     - 0.125 ns setup, -0.057 ns hold at tt; 0.653 ns and -0.346 ns at
+       ss, 1.2 V, 70 C (sign-off run);
+       1.013 ns and -0.507 ns at ss, 1.2 V, 0 C (the shmoo's model bench
+       run, before byte writes)
      - tt, and ss at 1.2 V
-     - model, block runs of the model bench
+     - transistors of the periphery, block runs of the model bench
    * - read access, worst bit, 1 or 0
-     - 3.99 ns (limit 8 ns)
+     - 4.04 ns (limit 8 ns)
      - ss, 1.2 V, 70 C, worst of 10 mismatch samples
      - extracted, read_access
    * - read access at the cold end
-     - 5.00 ns
+     - 5.02 ns
      - ss, 1.2 V, 0 C, worst of 10 mismatch samples
      - extracted, read_access
    * - read access at the typical corner
-     - 1.19 ns for a 1, 0.89 ns for a 0
+     - 1.20 ns for a 1, 0.89 ns for a 0
      - tt, 1.8 V, 25 C
      - extracted, transistor run of the model bench
    * - output hold (dout still holds its old value)
-     - 0.692 ns at least (row output_hold)
+     - 0.688 ns at least (row output_hold)
      - ff, 1.8 V, 70 C, the fastest corner
      - extracted, read_access
    * - output hold, as the model takes it
@@ -265,7 +267,9 @@ and that 0.5 ns. The hold time is held by the project row input_hold, in
 which every input changes 0.2 ns after the falling edge and every word
 still writes and reads right. The input window is measured on the
 transistors of the periphery by the model bench's block runs: an input
-that moves inside it may or may not be taken. The model leaves dout, or
+that moves inside it may or may not be taken. The two wmask latches are
+the same cell as the others and are swept with them, so the window holds
+for wmask too. The model leaves dout, or
 the stored words of a write, unknown when an input moves inside it. Its
 hold is negative at every corner run, so the latches close before the
 edge, and the setup is the figure to meet; the 0.2 ns of input_hold is
@@ -333,7 +337,7 @@ memory.
      - fs, 0 C
    * - read margin
      - 0 ns
-     - 0.60 ns
+     - 0.58 ns
      - ss, 0 C
    * - 4-kbit yield
      - 99%
@@ -389,9 +393,10 @@ above the trip point against sixteen leaking cells.
      - fs, 1.2 V, 70 C
 
 Both rows are judged at ff, sf and fs, all at 70 C, the keeper bench's
-three corners, and the read bitline carries its extracted wire (12.72 fF).
-During a read the stored nodes of the selected row move by at most 32.0 mV
-at ff, 1.8 V, 70 C and 29.2 mV at 0 C (extracted, disturb bench), against a
+three corners, and the read bitline carries the extracted wire of a
+low-byte column (13.59 fF), the heaviest, under the metal3 of wwl_hi.
+During a read the stored nodes of the selected row move by at most 31.7 mV
+at ff, 1.8 V, 70 C and 28.6 mV at 0 C (extracted, disturb bench), against a
 limit of 50 mV, because the read buffer is the only path from the read
 bitline to the cell.
 
@@ -409,21 +414,21 @@ Electrical figures
    * - supply current at 50 MHz, alternating writes and reads, every write
        flipping its whole word and every read toggling every dout bit
      - 0.5 mA
-     - 0.143 mA
+     - 0.147 mA
      - tt, 1.8 V, 25 C
    * - supply current at 50 MHz, rw50's address round (each write rewrites
        the stored word, successive reads differ in 2 bits)
      - none
-     - 0.113 mA
+     - 0.116 mA
      - tt, 1.8 V, 25 C
    * - array leakage with its bitlines and column periphery, clock high, no access
      - 2 uA
-     - 0.179 uA
+     - 0.189 uA
      - ff, 1.8 V, 70 C
    * - whole macro in standby: clock stopped high, en low, after a write and
        after a read
      - 2 uA (project row)
-     - 0.701 uA
+     - 0.693 uA
      - ff, 1.8 V, 70 C
    * - drawn array alone, every wordline low, every bitline at vdd
      - 2 uA
@@ -434,7 +439,10 @@ The leakage figure is the worst of three stored patterns. Fifteen rows of
 0 against write bitlines left at 1 leak most. It includes the column
 periphery on the bitlines (sixteen din latches, write drivers, precharge
 devices and sense stages), which leaks far more than the drawn array
-alone.
+alone. It read 0.179 uA before byte writes. With the split write wordline,
+each half driven low through its own 500 ohm in the bench, and the array
+extracted before the split, the bench reads 0.186 uA, and with the split
+array 0.189 uA (``signoff sim`` and ngspice runs at ff).
 
 .. list-table:: Standby current of the whole macro at every corner (extracted, standby bench)
    :header-rows: 1
@@ -446,11 +454,11 @@ alone.
      - sf
      - ss
    * - Current (uA)
-     - 0.701
-     - 0.108
-     - 0.0092
-     - 0.0028 or less
-     - 0.0024 or less
+     - 0.693
+     - 0.117
+     - 0.0094
+     - 0.0029 or less
+     - 0.0026 or less
 
 The standby figure is the larger of the two idle cycles, after a write and
 after a read. At sf and ss it was still falling by about 0.1 nA a
@@ -478,7 +486,7 @@ diffusion ends in every cell.
    * - array area
      - 4525.6 um2, 17.7 um2 a bit
    * - extracted wiring capacitance of the array
-     - 1589 fF
+     - 1668 fF
 
 The periphery (decoder, control, column circuits) is not drawn, so the
 macro's area is not given.
@@ -558,16 +566,16 @@ edges after the edge that takes start (22.44 us at 50 MHz).
      - 0
      - bist_reset, Icarus
    * - worst setup slack at 50 MHz, 5% derate
-     - 0.586 ns
+     - 0.555 ns
      - bist_flow, ss_n40C_1v28 and ff_n40C_1v95
    * - worst hold slack, 5% derate
-     - 0.113 ns
+     - 0.125 ns
      - bist_flow
    * - violations after detailed routing
      - 0
      - bist_flow
    * - standard cells, die
-     - 263 cells, die 90.41 um x 90.41 um
+     - 402 cells, die 8821 um2
      - bist_flow
 
 The bench runs the sequencer around the model, first on a good memory and
@@ -653,76 +661,78 @@ model_terms holds the largest term error at tt to 15%.
      - 0.345
      - 0.96%
      - 0.925
-     - 0.916
-     - 1.02%
+     - 0.913
+     - 1.36%
    * - wordline (t_row)
-     - 0.377
-     - 0.378
+     - 0.379
+     - 0.380
      - 0.29%
-     - 1.253
-     - 1.257
-     - 0.30%
+     - 1.260
+     - 1.267
+     - 0.58%
    * - wordline rise (t_rwl_rise)
      - 0.103
      - 0.107
-     - 3.87%
+     - 3.95%
      - 0.285
-     - 0.293
-     - 2.62%
+     - 0.290
+     - 1.69%
    * - bitline fall (t_rbl)
      - 0.225
-     - 0.221
-     - 1.93%
+     - 0.226
+     - 0.53%
      - 0.627
-     - 0.681
-     - 7.88%
+     - 0.696
+     - 9.88%
    * - sense (t_sense)
-     - 0.249
-     - 0.251
-     - 0.83%
-     - 0.987
-     - 0.999
+     - 0.250
+     - 0.253
+     - 1.23%
+     - 0.995
+     - 1.008
      - 1.24%
    * - clock to read enable (t_clk_rd)
      - 0.499
-     - 0.495
-     - 0.83%
-     - 1.365
-     - 1.346
-     - 1.41%
+     - 0.494
+     - 1.08%
+     - 1.368
+     - 1.351
+     - 1.26%
    * - output latch (t_latch)
      - 0.390
-     - 0.396
-     - 1.60%
-     - 1.407
-     - 1.434
-     - 1.88%
+     - 0.397
+     - 1.83%
+     - 1.406
+     - 1.436
+     - 2.06%
    * - output hold (t_out_hold)
      - 0.811
      - 0.812
-     - 0.17%
-     - 2.572
-     - 2.578
-     - 0.26%
+     - 0.08%
+     - 2.575
+     - 2.586
+     - 0.40%
    * - write (t_write)
-     - 1.060
-     - 1.071
-     - 1.05%
-     - 3.253
-     - 3.274
-     - 0.65%
+     - 1.074
+     - 1.092
+     - 1.65%
+     - 3.290
+     - 3.331
+     - 1.25%
    * - precharge (t_precharge)
-     - 1.589
-     - 1.595
-     - 0.41%
-     - 4.485
-     - 4.494
-     - 0.21%
+     - 1.622
+     - 1.628
+     - 0.39%
+     - 4.569
+     - 4.583
+     - 0.31%
 
-The term errors are fractions of intervals of 0.1 to 4.5 ns, and a halving
+The term errors are fractions of intervals of 0.1 to 4.6 ns, and a halving
 of the transistor run's step moves the largest of them by about 0.7
 percentage points, although no term itself moves by more than 0.9% (see
-the design failures).
+the design failures). At ss, 1.2 V, 70 C the largest error is the
+bitline fall's, 9.9% (7.9% in the run before byte writes), where
+model_terms does not judge it.
 
 .. list-table:: Model against transistors (model bench of the sign-off run)
    :header-rows: 1
@@ -734,14 +744,14 @@ the design failures).
      - error
      - row
    * - tt, 1.8 V, 25 C
-     - 1.198 / 0.889 ns
-     - 1.194 / 0.891 ns
-     - 0.35%
+     - 1.202 / 0.889 ns
+     - 1.204 / 0.891 ns
+     - 0.24%
      - model_agreement, at most 15%
    * - ss, 1.2 V, 70 C
-     - 3.792 / 2.772 ns
-     - 3.853 / 2.780 ns
-     - 1.57%
+     - 3.808 / 2.775 ns
+     - 3.884 / 2.787 ns
+     - 1.95%
      - model_access, at most 8 ns
 
 Operating range

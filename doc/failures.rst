@@ -764,3 +764,20 @@ latches floated. ngspice's operating point found a singular matrix at a
 cell node, gmin and source stepping failed, and the bench stopped at tt
 with no figure. The block run now drives both enables high, and the
 stimulus parser refuses a transistor stimulus that lacks either of them.
+
+Cost of the byte-write benches
+------------------------------
+
+end_of_write first took the high-byte write and the read after both of its
+whole-word writes, 90 ns instead of 50 ns, and its run at tt on the split
+array rose from 45.7 to 77.5 s of user time (ngspice runs of the same
+deck with the stimulus cut at 50 ns and whole), which over its fifteen
+runs would have added about 8 CPU minutes. A whole-word write over the
+inverse flips half of each byte's bits each way, and its two cycles had
+given gaps 0.08 ps apart at tt, so the second whole-word write gave way to
+the high-byte write, which writes the high byte back the other way, and
+the deck runs for 70 ns. byte_write took 79 s at tt on the extraction
+before its corners were chosen. CI on a clean clone at 362b8dd took 119.8
+CPU minutes for both configurations (118.7 for the macro: checkerboard
+22.9, read_access 20.2, end_of_write 14.0, factorial 11.2, address_alias
+7.0, rw50 6.8, model 5.7, byte_write 4.6).

@@ -83,13 +83,14 @@ metal3, all on the left edge.
 | array outline | 78.94 um x 57.33 um |
 | array area (weyline_array.area_um2) | 4525.6 um2 |
 | area per bit | 17.7 um2 |
-| extracted wiring capacitance (weyline_array.wiring_fF) | 1589 fF |
-| wire capacitance of one WWL, RWL and RBL, from `signoff extract` | 23.9 fF, 25.9 fF, 12.7 fF |
+| extracted wiring capacitance (weyline_array.wiring_fF) | 1668 fF |
+| wire capacitance of row 15's wwl_lo, wwl_hi and RWL, from `signoff extract` | 12.3 fF, 17.5 fF, 26.0 fF |
+| wire capacitance of a read bitline in the low and the high byte (rbl0, rbl8) | 13.6 fF, 12.7 fF |
 
 ![The drawn array](doc/weyline_array.png)
 
 The array passes the kit's KLayout DRC deck and Magic's full rules with no
-error, and matches its schematic in LVS (2048 devices and 82 ports), in
+error, and matches its schematic in LVS (2048 devices and 98 ports), in
 `signoff run signoff/weyline_array.toml`. Its own row, array_leakage (every
 wordline low, every bitline at vdd, ones and zeros stored), is 0.0030,
 0.0019 and 0.0053 uA at tt, ss and ff, against a limit of 2 uA, from the
@@ -99,11 +100,11 @@ GDS by `layout/picture.py` (`make layout-png`).
 ## Results
 
 Every figure below comes from the whole sign-off run, `signoff run
-signoff/weyline.toml`, as CI ran it on a clean clone at b7c1e8c, which
-took 132.4 CPU minutes of runs for both configurations against a
+signoff/weyline.toml`, as CI ran it on a clean clone at 362b8dd, which
+took 119.8 CPU minutes of runs for both configurations against a
 budget of 150 (the cost of earlier runs is in doc/failures.rst). Each
 macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
-input_hold, write_after_idle, standby), the leakage bench and the
+input_hold, write_after_idle, byte_write, standby), the leakage bench and the
 transistor run of the model bench simulate the extracted array (Magic,
 capacitance only) inside schematic periphery with estimated wire loads on
 its control lines, and start every cell from a stored value. The keeper
@@ -120,41 +121,54 @@ temperature overrides them where shown.
 |---|---|---|---|---|---|
 | function_tt: bits right, writes and reads of all 16 words at 50 MHz | at least 256 | 256 | tt | rw50 | extracted array |
 | checkerboard: bits right, checkerboard and inverse at 25 MHz | at least 512 | 512 | every corner | checkerboard | extracted array |
-| read_access | at most 8 ns | 3.99 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | extracted array |
-| read_disturb: stored-node move during a read | at most 50 mV | 32.0 mV | ff | disturb | extracted array |
+| read_access | at most 8 ns | 4.04 ns | ss, 1.2 V, 70 C, worst of 10 mismatch samples | read_access | extracted array |
+| read_disturb: stored-node move during a read | at most 50 mV | 31.7 mV | ff | disturb | extracted array |
 | hold_margin at 5 sigma | at least 200 mV | 337.9 mV | sf, 1.2 V, 0 C | factorial | schematic |
 | write_margin at 5 sigma | at least 100 mV | 310.2 mV | fs, 1.2 V, 0 C | factorial | schematic |
-| leakage: array and bitline periphery | at most 2 uA | 0.179 uA | ff | leakage | extracted array |
-| supply_current at 50 MHz, every write flipping its word and every read toggling every dout | at most 0.5 mA | 0.143 mA | tt | rw50 | extracted array |
+| leakage: array and bitline periphery | at most 2 uA | 0.189 uA | ff | leakage | extracted array |
+| supply_current at 50 MHz, every write flipping its word and every read toggling every dout | at most 0.5 mA | 0.147 mA | tt | rw50 | extracted array |
 | vmin (stretch): supply for 99% yield of 4 kbit | at most 1.0 V | 0.8 V, a bound | tt | vmin | schematic |
-| model_agreement: model read access against the transistors, worse of 1 and 0 | at most 15% | 0.35% | tt | model | model against extracted array |
-| bist_bench: wrong verdicts of the self-test on a good and five faulty memories | at most 0 | 0 | tt | bist | model |
+| model_agreement: model read access against the transistors, worse of 1 and 0 | at most 15% | 0.24% | tt | model | model against extracted array |
+| bist_bench: wrong verdicts of the self-test on a good and nine faulty memories | at most 0 | 0 | tt | bist | model |
 | bist_reset: unknown outputs after reset | at most 0 | 0 | | bist_reset | Icarus, RTL |
-| bist_setup_slack at 50 MHz, 5% derate | at least 0 ns | 0.586 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
-| bist_hold_slack, 5% derate | at least 0 ns | 0.113 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
+| bist_setup_slack at 50 MHz, 5% derate | at least 0 ns | 0.555 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
+| bist_hold_slack, 5% derate | at least 0 ns | 0.125 ns | ss_n40C_1v28 and ff_n40C_1v95 | bist_flow | OpenROAD, routed |
 | bist_route: violations after detailed routing | at most 0 | 0 | | bist_flow | OpenROAD |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| end_of_write_precharge: last WWL below 0.1 vdd before pc_n falls | at least 0 ns | 0.280 ns | ff | end_of_write |
-| end_of_write_latch: last WWL below 0.1 vdd before the latches reopen | at least 0 ns | 0.295 ns | ff | end_of_write |
-| end_of_write_precharge_mismatch | at least 0 ns | 0.252 ns | ff, worst of 10 samples | end_of_write |
-| end_of_write_latch_mismatch | at least 0 ns | 0.268 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_precharge: last wordline of a whole-word write, a high-byte write and a read below 0.1 vdd before pc_n falls | at least 0 ns | 0.289 ns | ff | end_of_write |
+| end_of_write_latch: the same before the latches reopen | at least 0 ns | 0.308 ns | ff | end_of_write |
+| end_of_write_precharge_mismatch | at least 0 ns | 0.262 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_latch_mismatch | at least 0 ns | 0.281 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_high_byte_precharge: wwl_hi below 0.1 vdd before pc_n falls, high byte written alone | at least 0 ns | 0.271 ns | ff, worst of 10 samples | end_of_write |
+| end_of_write_high_byte_latch: the same before the latches reopen | at least 0 ns | 0.290 ns | ff, worst of 10 samples | end_of_write |
+| byte_write: bits right, the masks 10, 01, 00 and 11 each written over a known word and read back | at least 80 | 80 | every corner | byte_write |
 | write_after_idle: every row right after the far row is written from both write bitlines high | at least 256 | 256 | ff and fs | write_after_idle |
-| read_access_cold | at most 8 ns | 5.00 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
-| output_hold: dout holding its old value after the falling edge of a read | at least 0 ns | 0.692 ns | ff (ss and ff judged) | read_access |
-| read_disturb_cold | at most 50 mV | 29.2 mV | ff, 1.8 V, 0 C | disturb |
+| read_access_cold | at most 8 ns | 5.02 ns | ss, 1.2 V, 0 C, worst of 10 samples | read_access |
+| output_hold: dout holding its old value after the falling edge of a read | at least 0 ns | 0.688 ns | ff (ss and ff judged) | read_access |
+| read_disturb_cold | at most 50 mV | 28.6 mV | ff, 1.8 V, 0 C | disturb |
 | input_hold: bits right with inputs changing 0.2 ns after the falling edge | at least 80 | 80 | ss and ff | input_hold |
 | supply_round: bits right in the round of supply_current | at least 256 | 256 | tt | rw50 |
 | keeper_ratio: worst 5-sigma read current over keeper current | at least 10 | 26.2 | ff, 70 C (ff, sf and fs judged) | keeper |
 | keeper_hold: RBL above the trip point, clock stopped, selected cell storing 0 | at least 0 mV | 485 mV | fs, 70 C (ff, sf and fs judged) | keeper |
-| read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 0.60 ns | ss, 1.2 V, 0 C | factorial |
+| read_margin: RBL fall budget less the worst 5-sigma fall time | at least 0 ns | 0.58 ns | ss, 1.2 V, 0 C | factorial |
 | cell_yield: 4-kbit yield by the Poisson formula | at least 99% | 100% | every corner | factorial |
-| model_access: the model's own read access | at most 8 ns | 3.79 ns | ss, 1.2 V, 70 C | model |
-| model_terms: largest error of one term of the model against the same interval on transistors | at most 15% | 3.87% | tt | model |
-| standby_current: whole macro, clock stopped high, en low | at most 2 uA | 0.701 uA | ff (every corner judged) | standby |
+| model_access: the model's own read access | at most 8 ns | 3.81 ns | ss, 1.2 V, 70 C | model |
+| model_terms: largest error of one term of the model against the same interval on transistors | at most 15% | 3.95% | tt | model |
+| standby_current: whole macro, clock stopped high, en low | at most 2 uA | 0.693 uA | ff (every corner judged) | standby |
+
+Byte writes are judged by two benches. byte_write writes the far row's
+high byte alone right after an idle with both write bitlines of every
+column high, then the near row's low byte alone while the disabled byte's
+write bitlines hold the inverse of what that row stores, then a write
+with both enables low and a whole-word write, and reads every word back
+whole. end_of_write times a whole-word write, a write of the high byte
+alone (wwl_hi is the longest write wordline) and a read, so that
+precharge and the latches are shown to wait for whichever wordline falls
+last. Every other macro bench drives both byte enables high.
 
 The zero-margin radii of the cell lie between 25 and 55 sigma, far
 beyond the range over which the kit's mismatch model was fitted, so the
@@ -166,10 +180,10 @@ sixteen din latches and write drivers of the column periphery, and is the
 worst of three stored patterns (fifteen rows of 0 against write bitlines
 left at 1 leak most). The read access is slower cold, which the project
 row read_access_cold holds to the same limit. rw50 checks its addresses in
-a round of its own, in which it draws 0.113 mA at tt; the supply current
+a round of its own, in which it draws 0.116 mA at tt; the supply current
 comes from its second round, where every write flips its word and every
-read toggles every dout bit. The standby current is 0.701 uA at ff, 0.108
-at fs, 0.0092 at tt, 0.0028 at sf and 0.0024 uA at ss (the last two upper
+read toggles every dout bit. The standby current is 0.693 uA at ff, 0.117
+at fs, 0.0094 at tt, 0.0029 at sf and 0.0026 uA at ss (the last two upper
 bounds, still falling by about 0.1 nA a microsecond).
 
 Five planted faults are each caught in these runs: `address_alias`
@@ -178,7 +192,7 @@ right, `keeper_limiter_short` (the keeper limiter 0.15 um long instead of
 1.5 um) takes keeper_ratio at fs from 27.0 to 8.36,
 `sense_latch_input_long` (the output latch's input pull-up in the sense
 stage 2.0 um long instead of 0.2 um) carries model_access at ss, 1.2 V,
-70 C from 3.79 to 8.74 ns, `array_cross_coupled_break` (one cell's q strap
+70 C from 3.81 to 8.73 ns, `array_cross_coupled_break` (one cell's q strap
 cut in the layout script) fails LVS in the array's own configuration, and
 `march_counter_short` (the sequencer's address counter ending at word 14)
 fails bist_bench. Design failures met on the way, and the step-halving
@@ -209,9 +223,9 @@ the model bench, the self-test runners, the flow script's parsing and the
 plots) and the whole sign-off of both configurations, `signoff run
 signoff/weyline_array.toml` and `signoff run signoff/weyline.toml`. CI
 prints the time of every run and their total in CPU minutes. `make plots`
-and `make shmoo` are longer records, outside CI. In a fresh clone of b7c1e8c with
-an empty HOME on an 8-core machine, `make` took 7 min 27 s of wall time,
-and then `.ci/run`, which calls `make test`, took 29 min 50 s (132.1
+and `make shmoo` are longer records, outside CI. In a fresh clone of 362b8dd with
+an empty HOME on an 8-core machine, `make` took 6 min 52 s of wall time,
+and then `.ci/run`, which calls `make test`, took 27 min 8 s (120.0
 minutes of user and system time), with SIGNOFF PASS for both
 configurations.
 
