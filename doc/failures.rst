@@ -769,14 +769,14 @@ Cost of the byte-write benches
 ------------------------------
 
 end_of_write first took the high-byte write and the read after both of its
-whole-word writes, 90 ns instead of 50 ns, and its run at tt on the split
-array rose from 45.7 to 77.5 s of user time (ngspice runs of the same
-deck with the stimulus cut at 50 ns and whole, on the same divided
-extraction), which over its fifteen
+whole-word writes, 90 ns instead of 50 ns, and its run at tt rose from
+45.7 to 77.5 s of user time (ngspice runs of the same deck with the
+stimulus cut at 50 ns and whole, on the extraction from before the split
+with its write wordlines divided by column), which over its fifteen
 runs would have added about 8 CPU minutes. A whole-word write over the
 inverse flips half of each byte's bits each way, and its two cycles had
-given gaps 0.08 ps apart at tt (on the extraction from before the split,
-its write wordlines divided by column), so the second whole-word write gave way to
+given gaps 0.08 ps apart at tt in the longer run, so the second
+whole-word write gave way to
 the high-byte write, which writes the high byte back the other way, and
 the deck runs for 70 ns. byte_write took 79 s at tt on the extraction
 before its corners were chosen. CI on a clean clone at 362b8dd took 119.8
