@@ -130,6 +130,22 @@ proc stored {name words} {
     close $channel
 }
 
+# both write bitlines of every column high at the start, as after a long
+# idle, appended to a stimulus as .ic lines
+proc bitlines_high {name} {
+    global out bits
+    set levels {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        foreach line {wbl wblb} {
+            lappend levels "v(xdut.$line$bit)={vdd}"
+        }
+    }
+    set channel [open $out/$name.sp a]
+    puts $channel "* both write bitlines high at the start"
+    puts $channel [card [concat .ic $levels]]
+    close $channel
+}
+
 # sixteen distinct words of equal weight; word(i + 8) is the inverse of word(i),
 # and distinct lists them in order
 set distinct {}
@@ -238,16 +254,7 @@ for {set i 0} {$i < 15} {incr i} {
 lappend cycles [read 15 [invert $word(15)]]
 stimulus write_after_idle 20e-9 10.5e-9 $cycles
 stored write_after_idle [all_rows $distinct]
-set levels {}
-for {set bit 0} {$bit < $bits} {incr bit} {
-    foreach line {wbl wblb} {
-        lappend levels "v(xdut.$line$bit)={vdd}"
-    }
-}
-set channel [open $out/write_after_idle.sp a]
-puts $channel "* both write bitlines high at the start"
-puts $channel [card [concat .ic $levels]]
-close $channel
+bitlines_high write_after_idle
 
 # byte_write: each mask over a known word, every bit read back. The first
 # write follows an idle with both write bitlines of every column high and
@@ -265,16 +272,7 @@ stimulus byte_write 20e-9 10.5e-9 [list [idle] \
 set rows $distinct
 lset rows 0 $word_a
 stored byte_write [all_rows $rows]
-set levels {}
-for {set bit 0} {$bit < $bits} {incr bit} {
-    foreach line {wbl wblb} {
-        lappend levels "v(xdut.$line$bit)={vdd}"
-    }
-}
-set channel [open $out/byte_write.sp a]
-puts $channel "* both write bitlines high at the start"
-puts $channel [card [concat .ic $levels]]
-close $channel
+bitlines_high byte_write
 
 # standby: a read of ones sets every dout high; then the far row is written
 # with zeros over fifteen rows of ones and read, each followed by a long
