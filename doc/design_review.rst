@@ -579,8 +579,10 @@ those parts.
        write.
      - ``byte_write`` at every corner (row ``byte_write``), and
        ``end_of_write`` (rows ``end_of_write_high_byte_precharge`` and
-       ``end_of_write_high_byte_latch``); the cost of both is in the
-       README's run times.
+       ``end_of_write_high_byte_latch``). In the CI run at 362b8dd
+       byte_write took 4.6 CPU minutes at five corners and end_of_write
+       14.0 over its fifteen runs (doc/failures.rst, cost of the
+       byte-write benches).
    * - 47, note
      - After the split RWL carries more load than either half of the
        write wordline (26.0 fF of wire and 16 read-select gates of
