@@ -200,7 +200,11 @@ byte_write writes the far row's high byte alone right after an idle with
 both write bitlines of every column high, so the disabled low byte, under
 the metal3 of wwl_hi, would lose its word to any pulse on wwl_lo. The
 writes that follow find the disabled byte's write bitlines holding the
-inverse of what its row stores. Every word is read back whole. In a copy
+inverse of what its row stores. Every word is read back whole. A write of
+the low byte alone right after such an idle, with the high byte's
+bitlines both high, is not run, because a transient can start from the
+idle only once; the high byte is run with its bitlines set against its
+row instead. In a copy
 whose control wired the high byte's write enable to the low byte's, the
 bench stopped at tt on its own check that the first write had set the
 high byte's bitlines, and with that check let through it read 48 of its
