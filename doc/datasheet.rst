@@ -236,8 +236,8 @@ of vdd/2 by the signal named.
        after the edge)
      - 0.125 ns setup, -0.057 ns hold at tt; 0.653 ns and -0.346 ns at
        ss, 1.2 V, 70 C (sign-off run);
-       1.013 ns and -0.507 ns at ss, 1.2 V, 0 C (the shmoo's model bench
-       run, before byte writes)
+       0.959 ns and -0.499 ns at ss, 1.2 V, 0 C (the shmoo's model bench
+       run)
      - tt, and ss at 1.2 V
      - transistors of the periphery, block runs of the model bench
    * - read access, worst bit, 1 or 0
@@ -257,7 +257,7 @@ of vdd/2 by the signal named.
      - ff, 1.8 V, 70 C, the fastest corner
      - extracted, read_access
    * - output hold, as the model takes it
-     - 0.691 ns (its transistor run 0.691 ns)
+     - 0.692 ns (its transistor run 0.692 ns)
      - ff, 1.8 V, 70 C
      - model, block runs of the shmoo's model bench
    * - shortest clock period
