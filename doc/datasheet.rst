@@ -18,7 +18,8 @@ it is low.
 
 Figures in this manual come from three kinds of run, and each says which.
 Unless a figure names another run, it comes from the sign-off run that CI
-made on a clean clone at 362b8dd (named in the README's results):
+made on a clean clone at 362b8dd, and repeated with the same figures at
+31d0b14 (named in the README's results):
 
 - extracted: ngspice on the macro whose 16 x 16 array is Magic's
   capacitance extraction of the drawn layout, inside schematic periphery;

@@ -782,4 +782,6 @@ the deck runs for 70 ns. byte_write took 79 s at tt on the extraction
 before its corners were chosen. CI on a clean clone at 362b8dd took 119.8
 CPU minutes for both configurations (118.7 for the macro: checkerboard
 22.9, read_access 20.2, end_of_write 14.0, factorial 11.2, address_alias
-7.0, rw50 6.8, model 5.7, byte_write 4.6).
+7.0, rw50 6.8, model 5.7, byte_write 4.6). CI on a clean clone at
+31d0b14, after changes to documents only and a generator refactor with
+the same output, gave the same figures in 110.3 CPU minutes.

@@ -102,7 +102,8 @@ GDS by `layout/picture.py` (`make layout-png`).
 Every figure below comes from the whole sign-off run, `signoff run
 signoff/weyline.toml`, as CI ran it on a clean clone at 362b8dd, which
 took 119.8 CPU minutes of runs for both configurations against a
-budget of 150 (the cost of earlier runs is in doc/failures.rst). Each
+budget of 150; CI on a clean clone at 31d0b14 gave the same figures in
+110.3 CPU minutes (the cost of earlier runs is in doc/failures.rst). Each
 macro bench (checkerboard, rw50, read_access, disturb, end_of_write,
 input_hold, write_after_idle, byte_write, standby), the leakage bench and the
 transistor run of the model bench simulate the extracted array (Magic,
@@ -223,9 +224,9 @@ the model bench, the self-test runners, the flow script's parsing and the
 plots) and the whole sign-off of both configurations, `signoff run
 signoff/weyline_array.toml` and `signoff run signoff/weyline.toml`. CI
 prints the time of every run and their total in CPU minutes. `make plots`
-and `make shmoo` are longer records, outside CI. In a fresh clone of 362b8dd with
-an empty HOME on an 8-core machine, `make` took 6 min 52 s of wall time,
-and then `.ci/run`, which calls `make test`, took 27 min 8 s (120.0
+and `make shmoo` are longer records, outside CI. In a fresh clone of 31d0b14 with
+an empty HOME on an 8-core machine, `make` took 5 min 43 s of wall time,
+and then `.ci/run`, which calls `make test`, took 24 min 34 s (110.5
 minutes of user and system time), with SIGNOFF PASS for both
 configurations.
 
