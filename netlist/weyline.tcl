@@ -5,6 +5,7 @@ set out [expr {$argc > 0 ? [lindex $argv 0] : "netlist"}]
 source [file join [file dirname [info script]] card.tcl]
 set bits 16
 set words 16
+set byte_bits 8
 
 # estimate for the periphery's control wires, which run the width of the
 # drawn array; the wordlines and bitlines inside it come from its extraction
@@ -18,6 +19,12 @@ proc bus {name count {suffix ""}} {
         lappend names $name$i$suffix
     }
     return $names
+}
+
+# the write wordline half and write enable that serve a column
+proc byte_of {column} {
+    global byte_bits
+    expr {$column < $byte_bits ? "lo" : "hi"}
 }
 
 proc header {channel} {
@@ -50,8 +57,7 @@ set ports [concat [bus rwl $words] [bus wwl_lo $words] [bus wwl_hi $words] [bus 
 set body "[card [concat .subckt weyline_array $ports]]\n"
 for {set row 0} {$row < $words} {incr row} {
     for {set column 0} {$column < $bits} {incr column} {
-        set byte [expr {$column < 8 ? "lo" : "hi"}]
-        append body "xr${row}c${column} wwl_$byte$row rwl$row wbl$column wblb$column rbl$column vdd vss weyline_bitcell\n"
+        append body "xr${row}c${column} wwl_[byte_of $column]$row rwl$row wbl$column wblb$column rbl$column vdd vss weyline_bitcell\n"
     }
 }
 append body ".ends weyline_array\n"
@@ -61,10 +67,9 @@ write_file $out/weyline_array.sp $body
 set ports [concat [bus din $bits] le_n wd_en_lo wd_en_hi rd_en pc_n [bus wbl $bits] [bus wblb $bits] [bus rbl $bits] [bus dout $bits] vdd vss]
 set body "[card [concat .subckt weyline_column $ports]]\n"
 for {set column 0} {$column < $bits} {incr column} {
-    set byte [expr {$column < 8 ? "lo" : "hi"}]
     append body "\n"
     append body "xlatch$column din$column le_n d$column d_n$column vdd vss weyline_latch\n"
-    append body "xdriver$column wbl$column wblb$column d$column d_n$column wd_en_$byte vdd vss weyline_write_driver\n"
+    append body "xdriver$column wbl$column wblb$column d$column d_n$column wd_en_[byte_of $column] vdd vss weyline_write_driver\n"
     append body "xprecharge$column rbl$column pc_n sn$column vdd vss weyline_precharge\n"
     append body "xsense$column rbl$column rd_en dout$column sn$column vdd vss weyline_sense\n"
 }

@@ -28,6 +28,11 @@ class Scratch:
         open(os.path.join(package, "__init__.py"), "w").close()
         shutil.copy(os.path.join(CASES, case), os.path.join(package, "__main__.py"))
 
+    def apply(self, patch):
+        """Apply a patch from the project, given from its root, to the copy."""
+        with open(os.path.join(ROOT, patch)) as handle:
+            subprocess.run(["patch", "-p1", "--quiet"], cwd=self.root, stdin=handle, check=True)
+
     def echo(self, bench, lines):
         """Replace a testbench by one that prints the given lines."""
         shutil.copy(os.path.join(CASES, "bist_echo_tb.sv"), self.path("benches", "bist", bench))

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from bist_scratch import ROOT, figures
+from bist_scratch import figures
 
 
 def test_standin_cases_all_right(scratch):
@@ -33,8 +33,7 @@ def test_memory_that_ignores_the_byte_enables_fails(scratch):
 
 @pytest.mark.parametrize("patch", ["march_ascending.patch", "march_no_final_read.patch"])
 def test_weaker_march_is_seen(scratch, patch):
-    with open(f"{ROOT}/tests/cases/bist/{patch}") as handle:
-        subprocess.run(["patch", "-p1", "--quiet"], cwd=scratch.root, stdin=handle, check=True)
+    scratch.apply(f"tests/cases/bist/{patch}")
     result = scratch.run("bist.tcl")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == ["failures = 1"]
@@ -43,8 +42,7 @@ def test_weaker_march_is_seen(scratch, patch):
 
 
 def test_whole_word_writes_are_seen(scratch):
-    with open(f"{ROOT}/tests/cases/bist/march_whole_word_writes.patch") as handle:
-        subprocess.run(["patch", "-p1", "--quiet"], cwd=scratch.root, stdin=handle, check=True)
+    scratch.apply("tests/cases/bist/march_whole_word_writes.patch")
     result = scratch.run("bist.tcl")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == ["failures = 2"]
@@ -55,8 +53,7 @@ def test_whole_word_writes_are_seen(scratch):
 
 
 def test_counter_fault_is_seen(scratch):
-    with open(f"{ROOT}/tests/faults/march_counter_short.patch") as patch:
-        subprocess.run(["patch", "-p1", "--quiet"], cwd=scratch.root, stdin=patch, check=True)
+    scratch.apply("tests/faults/march_counter_short.patch")
     result = scratch.run("bist.tcl")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == ["failures = 1"]
