@@ -785,3 +785,15 @@ CPU minutes for both configurations (118.7 for the macro: checkerboard
 7.0, rw50 6.8, model 5.7, byte_write 4.6). CI on a clean clone at
 31d0b14, after changes to documents only and a generator refactor with
 the same output, gave the same figures in 110.3 CPU minutes.
+
+Sampler and keeper bench on the wires of the unsplit array
+-----------------------------------------------------------
+
+The first CI run after the split, at b6559f1, was stopped during its
+build when the sampler's read deck and the keeper bench were found to
+still take the read bitline and read wordline of the array before the
+split (12.72 and 25.9 fF). The metal3 of wwl_hi crosses every low-byte
+column, which raised those read bitlines to 13.59 fF. Both now take the
+heaviest read bitline and read wordline of the split array (13.59 and
+26.2 fF). read_margin at ss, 1.2 V, 0 C fell from 0.60 to 0.58 ns, and
+the read deck's test of a fall found by hand was moved to the new wire.

@@ -84,7 +84,7 @@ metal3, all on the left edge.
 | array area (weyline_array.area_um2) | 4525.6 um2 |
 | area per bit | 17.7 um2 |
 | extracted wiring capacitance (weyline_array.wiring_fF) | 1668 fF |
-| wire capacitance of row 15's wwl_lo, wwl_hi and RWL, from `signoff extract` | 12.3 fF, 17.5 fF, 26.0 fF |
+| wire capacitance of row 15's wwl_lo, wwl_hi and RWL, from the extraction of the CI run at 31d0b14 | 12.3 fF, 17.5 fF, 26.0 fF |
 | wire capacitance of a read bitline in the low and the high byte (rbl0, rbl8) | 13.6 fF, 12.7 fF |
 
 ![The drawn array](doc/weyline_array.png)
