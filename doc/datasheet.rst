@@ -233,14 +233,15 @@ of vdd/2 by the signal named.
      - 0.2 ns
      - ss, 1.2 V, 0 C and ff, 1.8 V, 70 C
      - extracted, input_hold
-   * - input window of the latches, wmask's included (setup before, hold
-       after the edge)
+   * - input window of the latches alone (nominal, no access firing),
+       wmask's included (setup before, hold after the edge)
      - 0.125 ns setup, -0.057 ns hold at tt; 0.653 ns and -0.346 ns at
        ss, 1.2 V, 70 C (sign-off run);
        0.959 ns and -0.499 ns at ss, 1.2 V, 0 C (the shmoo's model bench
        run)
      - tt, and ss at 1.2 V
-     - transistors of the periphery, block runs of the model bench
+     - transistors of the periphery, block runs of the model bench; not a
+       setup to design to
    * - read access, worst bit, 1 or 0
      - 4.04 ns (limit 8 ns)
      - ss, 1.2 V, 70 C, worst of 10 mismatch samples
@@ -277,8 +278,16 @@ the same cell as the others and are swept with them, so the window holds
 for wmask too. The model leaves dout, or
 the stored words of a write, unknown when an input moves inside it. Its
 hold is negative at every corner run, so the latches close before the
-edge, and the setup is the figure to meet; the 0.2 ns of input_hold is
-what the benches show on the whole macro.
+edge; the 0.2 ns of input_hold is what the benches show on the whole
+macro. The window is not a setup to design to. At ss, 1.2 V, 0 C,
+inputs that settled just outside it still corrupted words. A we that
+fell there let a read write din into the word read, and, with mismatch,
+an address that settled well outside it let a write also overwrite the
+word addressed before. These were transients of the whole macro, the
+extracted array inside the schematic periphery, with every input and
+clk driven through a sky130_fd_sc_hd__buf_2; they are not a bench of the
+project and CI does not run them. The setup to meet is the benches' own,
+half a period less 0.7 ns.
 
 dout holds its old value until the output hold time after the falling edge
 of a read cycle (the first move of dout by a tenth of the supply, at ss
@@ -640,7 +649,10 @@ read of 0 takes t_access0 = t_clk_rd + t_latch. dout is unknown between
 the output hold time and the access time; a cycle too short for a read, a
 write or the precharge gives unknown data; and an input that moves inside
 the window from t_setup before the falling edge to t_hold after it leaves
-dout, or the words that a write may reach, unknown. A write leaves a byte
+dout, or the words that a write may reach, unknown. The window is the
+latches' nominal one. An input that settles outside it but later than
+the benches' setup can still corrupt a word on the transistors, and the
+model does not show that. A write leaves a byte
 whose enable was low as it was, and makes a byte whose enable was unknown
 unknown. The model stops on a missing parameter or on a vdd more than 1%
 from the supply that it was characterised at.

@@ -303,7 +303,7 @@ Review of the model and the self-test
 The model, the sequencer and its flow were read against the plan with
 their first runs (``signoff sim`` of the benches model, bist, bist_reset
 and bist_flow at tt, and of model at ss, 1.2 V, 70 C). Its items are
-numbered M1 to M4, apart from the numbers of the design review of the
+numbered M1 to M5, apart from the numbers of the design review of the
 architecture, whose third review uses 28 to 43.
 
 .. list-table::
@@ -348,6 +348,13 @@ architecture, whose third review uses 28 to 43.
      - minor
      - The reset test and the bench check each output on its own.
      - ``bist_reset``.
+   * - M5
+     - In whole-macro runs outside CI, inputs settling just outside the
+       latches' window, given as the setup to meet, corrupted words at
+       ss, 1.2 V, 0 C.
+     - serious
+     - The datasheet's setup to meet is the benches' own.
+     - No bench.
 
 Third review: the signed-off macro
 ----------------------------------
