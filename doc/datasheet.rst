@@ -287,7 +287,7 @@ word addressed before. These were transients of the whole macro, the
 extracted array inside the schematic periphery, with every input and
 clk driven through a sky130_fd_sc_hd__buf_2; they are not a bench of the
 project and CI does not run them. The setup to meet is the benches' own,
-half a period less 0.7 ns.
+given at the head of this paragraph.
 
 dout holds its old value until the output hold time after the falling edge
 of a read cycle (the first move of dout by a tenth of the supply, at ss
